@@ -1,0 +1,55 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -260 0 0 {name=p3 lab=ibias}
+C {iopin.sym} -400 -240 0 0 {name=p4 lab=nbias}
+C {iopin.sym} -400 -220 0 0 {name=p5 lab=pbias}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=pcas}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MN0 l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {10 uA unit of every NMOS sink} 60 180 0 0 0.25 0.25 {}
+C {lab_pin.sym} 20 170 0 1 {name=l1 lab=ibias}
+C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ibias}
+C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias filter, 50 kOhm and 2 pF, corner near 1.6 MHz} 40 380 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 370 0 1 {name=l5 lab=ibias}
+C {lab_pin.sym} 0 430 0 1 {name=l6 lab=nbias}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 370 0 1 {name=l7 lab=nbias}
+C {lab_pin.sym} 300 430 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MN1 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2.5 uA into the pbias branch} 460 180 0 0 0.25 0.25 {}
+C {lab_pin.sym} 420 170 0 1 {name=l9 lab=pbias}
+C {lab_pin.sym} 380 200 0 0 {name=l10 lab=nbias}
+C {lab_pin.sym} 420 230 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 420 200 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MP1 l=8u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {24 DAC units, so a unit carries 2.5 uA / 24 and the step is 0.54 mV at ss} 460 -220 0 0 0.25 0.25 {}
+C {lab_pin.sym} 420 -230 0 1 {name=l13 lab=avdd}
+C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=pbias}
+C {lab_pin.sym} 420 -170 0 1 {name=l15 lab=pmid}
+C {lab_pin.sym} 420 -200 0 1 {name=l16 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MP2 l=1u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cascode copy of the DAC's cascode} 460 -20 0 0 0.25 0.25 {}
+C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=pmid}
+C {lab_pin.sym} 380 0 0 0 {name=l18 lab=pcas}
+C {lab_pin.sym} 420 30 0 1 {name=l19 lab=pbias}
+C {lab_pin.sym} 420 0 0 1 {name=l20 lab=avdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MP3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak diode, so pcas sits a saturation voltage below pbias} 860 -120 0 0 0.25 0.25 {}
+C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=avdd}
+C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=pcas}
+C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=pcas}
+C {lab_pin.sym} 820 -100 0 1 {name=l24 lab=avdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MN2 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {2.5 uA into the pcas branch} 860 180 0 0 0.25 0.25 {}
+C {lab_pin.sym} 820 170 0 1 {name=l25 lab=pcas}
+C {lab_pin.sym} 780 200 0 0 {name=l26 lab=nbias}
+C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 820 200 0 1 {name=l28 lab=vss}
