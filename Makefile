@@ -4,7 +4,7 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist sim cal-mc test unit signoff clean
+.PHONY: all netlist sim cal-mc test unit signoff clean check-corner check-seeds cosim-check
 all: netlist cosim
 
 include mk/cosim.mk
@@ -25,21 +25,27 @@ check-corner:
 sim: check-corner all
 	signoff sim $(CONFIG) macro --corner $(CORNER) $(AT)
 
-cal-mc: all
+check-seeds:
 	@case "$(SEEDS)" in ''|*[!0-9]*|0) \
 	  echo "error: SEEDS=$(SEEDS) must be a whole number of at least 1" >&2; exit 2;; esac
+
+cal-mc: check-corner check-seeds all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --samples $(SEEDS) $(AT) --out build/cal-mc
 	tclsh scripts/cal_table.tcl build/cal-mc
 
 unit:
 	tclsh tests/run.tcl
 
+# cal_sar_io alone against a behavioural loop, for logic changes; prints, judges nothing
+cosim-check: cosim
+	signoff sim tests/cases/cal_sar_cosim.toml cosim --corner $(CORNER)
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: all
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-test: unit signoff
+test: all unit signoff
 
 clean:
 	rm -rf build

@@ -7,6 +7,9 @@ xcore avdd vss inp inn nbias pbias pcas d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db
 + rnd rndb out ota_core
 xfeedback out fb vcm vss feedback_network
 
+* the sampling latch loads out and vcm, idle with its strobe low
+xlatch avdd vss out vcm vss above nbias sampling_latch
+
 * switches in their normal state
 xsin column inp avdd vss avdd vss input_switch
 xscp vcm inp vss avdd avdd vss input_switch

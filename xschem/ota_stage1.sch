@@ -4,11 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {pair: 30 uA each at gm/ID 16 gives gm1 0.48 mS, so 25 MHz on 3 pF} -60 -330 0 0 0.25 0.25 {}
-T {L 1.2 um and WL 96 um2 a side hold the pair's flicker near 10 nV/rtHz at 100 kHz} -60 -305 0 0 0.25 0.25 {}
-T {mirror: same L and current density as M6, so out1 rests where M6 draws 400 uA} -60 -280 0 0 0.25 0.25 {}
-T {tail: one device, VDS,sat about 0.15 V, so the input works down to 1.2 V} -60 -255 0 0 0.25 0.25 {}
-T {6 fingers of the 10 uA bias unit} -60 -230 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=inp}
@@ -16,12 +11,14 @@ C {iopin.sym} -400 -240 0 0 {name=p4 lab=inn}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=x}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=out1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M3 l=1u w=50u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {mirror: same L and current density as M6,
+so out1 rests where M6 draws 400 uA} 60 -20 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M3 l=1u w=48u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=x}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M4 l=1u w=50u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M4 l=1u w=48u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=avdd}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=out1}
@@ -31,16 +28,22 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
+T {pair: 30 uA at gm/ID about 12, gm1 0.37 mS at tt,
+20 MHz on 3 pF; L 1.2 um and WL 96 um2 a side
+hold its flicker near 12 nV/rtHz at 100 kHz} 360 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M1 l=1.2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=vss}
+T {tail: one device, 6 fingers of the 10 uA bias unit;
+VDS,sat near 0.1 V keeps the input working below 1.2 V} 210 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 400 0 0 {name=M5 l=1u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 400 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 170 400 0 1 {name=l20 lab=vss}
+T {wire loads} 540 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l21 lab=x}
 C {lab_pin.sym} 500 30 0 1 {name=l22 lab=vss}

@@ -1,0 +1,90 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was built, with its cause and fix.
+
+Trim step larger than planned
+-----------------------------
+
+The first trim DAC, with a unit of 2.5 uA / 18, gave a step of 0.72 mV at ss
+and 0.82 mV at ff (trim bench). The plan assumed gm1 of 0.48 mS at the cold
+corner, but the pair at L = 1.2 um reaches only about 0.39 mS there, and the
+step moves only 14 % from ss to ff, not the 34 % that the plan assumed. The
+bias mirror now divides the DAC reference over 24 units, which gives 0.54 mV
+at ss and a trim range of 16.9 mV.
+
+Input range sweep stopped converging
+------------------------------------
+
+The inputrange bench measures the open-loop gain at each common mode with one
+.ac analysis a step. ngspice starts each operating point afresh, and the
+high-gain loop closed through 1 TH failed gmin and source stepping at
+isolated steps (1.92 V and 1.35 V at ss, 3.0 V, -20 C), which read as a false
+6 dB edge. A .nodeset of the output at 1.6 V fixed it.
+
+Input range low edge read from the gain
+---------------------------------------
+
+With the low edge taken where the gain falls 6 dB, the sweep ran down to
+0.85 V at every corner without a drop, because the mirror's output resistance
+rises as the tail leaves saturation. The low edge is now the common mode at
+which the tail's VDS equals its saturation voltage (0.92 V at ss, 3.0 V,
+-20 C), and the 6 dB criterion serves the high edge alone.
+
+Latch repeated its last decision
+--------------------------------
+
+A NAND SR latch on the StrongARM outputs loaded the two sides unequally,
+depending on the state of q, so the latch kept its previous decision even
+with 10 mV of input. Two equal inverters now buffer the StrongARM outputs,
+followed by a NOR SR latch.
+
+Latch kickback on vcm
+---------------------
+
+The first latch kicked 2.8 mV into out and 4.2 mV into vcm at each strobe,
+because the StrongARM pulled the preamplifier outputs through the pair's
+gate-drain capacitance. A 100 fF cap_cmim on each preamplifier output cut the
+kick by about four (latch bench: 0.8 mV on out, 1.2 mV on vcm at tt).
+
+Latch spread at ff
+------------------
+
+With a preamplifier gain of 10 and a larger StrongARM pair, the latch's
+input-referred sigma was 2.19 mV at ff over 30 seeds, against a budget of
+2 mV, because the larger pair kicked the preamplifier harder. The preamplifier
+now has 200 kOhm loads (gain about 17) and a pair of 80 um2 a side, with the
+small StrongARM kept: 1.63 mV at ff.
+
+Latch bench stalled at a clock edge
+-----------------------------------
+
+At ff and -20 C the latch bench stopped with "timestep too small" at a clock
+edge, on nbias, under gear integration. Changes to gmin, abstol, itl4, the
+order and added capacitance did not help. The bench uses trapezoidal
+integration, which passes at every corner with the same figures.
+
+Logic outputs low through the operating point
+---------------------------------------------
+
+d_cosim holds every output at zero through the operating point and until the
+first time step, and Verilator fires no edge for a reset held low from time
+zero, so the macro started with the switches open and the code at zero. The
+outputs that are high in reset leave the co-simulated wrapper inverted and
+are turned back in ``cal_sar_io``, and the model is built with
+``--x-initial-edge``.
+
+Co-simulation library silently missing
+--------------------------------------
+
+vlnggen names its output after the first source ending in ``.v``, so a
+SystemVerilog-only call wrote a hidden file named ``.so``, and ngspice exits 0
+when vlnggen fails. The wrapper is linked in as ``cal_sar_cosim.v``, and the
+make rule checks that the library exists.
+
+THD measured on a flat record
+-----------------------------
+
+A flat record left a fundamental of about 1e-16 V, and the THD code returned
+a figure instead of failing. The fundamental must now exceed 1e-6 of the
+largest sample.

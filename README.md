@@ -1,0 +1,74 @@
+# sibling-ota
+
+sibling-ota is a self-calibrating two-stage op-amp hard macro on IHP SG13G2.
+It drives a 10-bit SAR ADC from a sensor readout column as a non-inverting
+gain-of-two stage, and swings 1.6 Vpp (0.8 to 2.4 V) around a 1.6 V
+common-mode reference. At power-up it trims its own input offset: the inputs
+are tied to vcm, a sampling latch reads the sign of the output, and a
+successive-approximation search in 1.2 V logic sets a 6-bit current DAC at the
+first-stage mirror nodes.
+
+The op-amp is a Miller-compensated two-stage amplifier on thick-oxide devices.
+The first stage is a five-transistor OTA with an sg13_hv NMOS pair and a PMOS
+mirror, the second a PMOS common-source stage with a cap_cmim Miller capacitor
+and an rppd nulling resistor. The gain of two is set by an rppd divider.
+
+```
+  vin --S_in--+-- inp --+                 Cc, Rz
+              |         | stage 1  out1 +--||--+
+  vcm --S_cp--+         |  5T OTA ------+ stage 2 +----+---- out (ADC, 2 pF)
+  vcm --S_cn--+-- inn --+  trim DAC     |  PMOS CS     |
+              |            into x, out1 +--------------+
+  fb  --S_fb--+                                        |
+  fb  ---------------- R1 (20 k) -- vcm    R2 (20 k) --+
+  sampling latch (out against vcm) -- level_down -- cal_sar (d_cosim, 1.2 V)
+  cal_sar -- level_up -- DAC code, rounding cell, switches, strobe
+  ibias (10 uA) -- bias_mirror -- nbias, pbias, pcas
+```
+
+## Results
+
+Figures come from the schematics (xschem leaf cells with estimated wire
+loads), simulated by `signoff run signoff/sibling_ota.toml`, with the kit's
+models at each corner. No layout exists yet, so no figure is from an
+extracted netlist.
+
+RESULTS_TABLE
+
+The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -20 C, wcs
+passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives). The rows not yet met,
+and the parts not yet built, stand in `signoff/pending`.
+
+## Use
+
+| command | what it does |
+| --- | --- |
+| `make sim CORNER=tt` | builds the netlists and the logic, then runs the whole macro: start-up calibration, then a 1.6 Vpp, 100 kHz sine |
+| `make sim CORNER=ss VDD=3.0 TEMP=-20` | the same at another corner and conditions |
+| `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER` |
+| `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
+
+On a fresh machine `make sim CORNER=tt` runs the main job and `make test`
+passes the tests, each building what it needs from source. `.ci/run` installs
+the Debian packages that these use and calls `make test`.
+
+The project needs the machine's tools: ngspice 45 with d_cosim, xschem,
+Verilator, tclsh, and the sign-off command `signoff`, with the ihp-sg13g2 kit
+under `$PDK_ROOT`. `signoff` judges every row against the specification's
+limits and ends with its verdict. Only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+## Contents
+
+| folder | contents |
+| --- | --- |
+| `xschem/` | leaf cells; `trim_dac.sch` is typed out by `trim_dac.tcl` |
+| `spice/` | hand-written `ota_core`, `sibling_ota` and the co-simulation cell `cal_sar_io` |
+| `rtl/` | `cal_sar` and its d_cosim wrapper |
+| `tb/` | ngspice benches, one per bench of the plan |
+| `tools/` | measurement code run after the benches (coherent DFT and THD, cycle count, offset) |
+| `tests/` | tests of the measurement code; `tests/cases/` holds the decks that they run |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review coverage and design failures |
