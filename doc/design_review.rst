@@ -58,7 +58,10 @@ Plan review
      - Continuously biased preamplifier in front of the latch, and a local
        cap_cmim on vcm.
      - latch bench at every corner, printing the input-referred offset with
-       kickback and the kick on out and vcm.
+       kickback and the kick on out and vcm; the project's rows latch_offset
+       and latch_kick hold them. The waveform at tt shows a differential kick
+       near 0.4 mV at each strobe edge, of opposite sign at rise and fall,
+       gone to within 0.05 mV by the next edge.
    * - 5
      - Thick-oxide flicker of a pair sized for gain alone breaks the noise
        row.
