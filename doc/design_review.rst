@@ -59,9 +59,12 @@ Plan review
        cap_cmim on vcm.
      - latch bench at every corner, printing the input-referred offset with
        kickback and the kick on out and vcm; the project's rows latch_offset
-       and latch_kick hold them. The waveform at tt shows a differential kick
-       near 0.4 mV at each strobe edge, of opposite sign at rise and fall,
-       gone to within 0.05 mV by the next edge.
+       and latch_kick hold them. The waveform at tt, read from the latch
+       bench with nbias from bias_mirror, shows about 1 mV of common-mode
+       kick on out and vcm at each strobe edge (down at the rise, up at the
+       fall), of which 0.3 to 0.4 mV is differential, of opposite sign at
+       rise and fall, and back within 0.08 mV of its level before the edge
+       by the next edge.
    * - 5
      - Thick-oxide flicker of a pair sized for gain alone breaks the noise
        row.

@@ -88,3 +88,15 @@ THD measured on a flat record
 A flat record left a fundamental of about 1e-16 V, and the THD code returned
 a figure instead of failing. The fundamental must now exceed 1e-6 of the
 largest sample.
+
+Latch bench biased unlike the macro
+-----------------------------------
+
+The latch bench fed nbias from a 4 um by 2 um diode at 10 uA, the size of
+the latch's tail, but the macro's nbias comes from the bias mirror's 12 um by
+1 um diode. In the macro the preamplifier therefore ran at about 2 uA instead
+of 10 uA (0.21 V across its 200 kOhm loads at tt, found by an operating
+point of bias_mirror and sampling_latch together), with a gain near 5 instead
+of 17, and the latch rows judged a latch that the macro did not hold. The
+tail is now one 12 um by 1 um unit of the bias mirror, and the latch bench
+takes nbias from bias_mirror itself.

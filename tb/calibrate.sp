@@ -6,30 +6,9 @@ calibrate: start-up calibration of the whole macro, one mismatch sample a run
 .csparam stop={stop}
 .csparam logic={dvdd}
 
-* supplies, references and the column, each through its source impedance
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-iibias avdd ibias 10u
-vcmsrc vcmsrc 0 1.6
-rcm vcmsrc vcm 100
+* the column, held at the common mode
 vin src 0 1.6
-rsrc src vin 10k
-
-* 10 MHz clock and reset with 1 ns edges
-vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
-rclk clksrc clk 100
-vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
-rrst rstsrc rst_n 100
-
-xmacro avdd 0 dvdd vin vcm ibias out clk rst_n done code0 code1 code2 code3 code4 code5 sibling_ota
-cload out 0 2p
-cdone done 0 10f
-ccode0 code0 0 10f
-ccode1 code1 0 10f
-ccode2 code2 0 10f
-ccode3 code3 0 10f
-ccode4 code4 0 10f
-ccode5 code5 0 10f
+.include $ROOT/tb/macro_fixture.spice
 
 .options method=gear reltol=1e-4
 .tran 1n {stop} 0 10n

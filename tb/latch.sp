@@ -4,8 +4,9 @@ sampling latch at the operating point
 vavdd avdd 0 {vdd}
 vlatch latch_supply 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-ibias avdd nbias 10u
-xdiode nbias nbias 0 0 sg13_hv_nmos w=4u l=2u ng=1 m=1
+* nbias from the macro's own bias mirror, as the macro biases the latch
+iibias avdd ibias 10u
+xbias avdd 0 ibias nbias pbias pcas bias_mirror
 
 * strobe path
 vclock clock_source 0 pulse(0 {dvdd} 50n 2n 2n 48n 100n)

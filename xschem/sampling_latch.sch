@@ -13,7 +13,7 @@ still short against the strobe period} 480 -150 0 0 0.2 0.2 {}
 T {wire loads} -40 520 0 0 0.4 0.4 {}
 T {gm/ID about 17 at 5 uA (0.25 uA a square);
 WL 80 um2 keeps the pair sigma near 1.1 mV} -60 50 0 0 0.2 0.2 {}
-T {copy of the 4u/2u bias diode, 10 uA} 60 250 0 0 0.2 0.2 {}
+T {one 12u/1u unit of the bias mirror, 10 uA} 60 250 0 0 0.2 0.2 {}
 T {200 k: 1 V drop, gain gm R about 17,
 so the latch's own offset is divided well
 below the pair's} -60 -150 0 0 0.2 0.2 {}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l5 lab=inm}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=amp_p}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M3 l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 200 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 120 170 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 120 230 0 1 {name=l11 lab=vss}

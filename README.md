@@ -95,7 +95,7 @@ off. SIGNOFF OPEN means that everything that failed stands in
 | `xschem/` | leaf cells; `trim_dac.sch` is typed out by `trim_dac.tcl` |
 | `spice/` | hand-written `ota_core`, `sibling_ota` and the co-simulation cell `cal_sar_io` |
 | `rtl/` | `cal_sar` and its d_cosim wrapper |
-| `tb/` | ngspice benches, one per bench of the plan |
+| `tb/` | ngspice benches, one per bench of the plan, and a latch bench; `ota_fixture.spice` and `macro_fixture.spice` hold what the op-amp and whole-macro benches share |
 | `tools/` | measurement code run after the benches (coherent DFT and THD, cycle count, offset) |
 | `tests/` | tests of the measurement code; `tests/cases/` holds the decks that they run |
 | `signoff/` | the configuration, the locked limits and the pending list |
