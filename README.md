@@ -33,8 +33,8 @@ loads), simulated by `signoff run signoff/sibling_ota.toml`, with the kit's
 models at each corner. No layout exists yet, so no figure is from an
 extracted netlist.
 
-The figures below come from one CI run of commit e782fe2 on 2026-12-25
-(`.ci/run`, 1249 s wall on eight cores). Worst is the corner or mismatch
+The figures below come from one CI run of commit b1e663e on 2026-12-25
+(`.ci/run`, 899 s wall on eight cores). Worst is the corner or mismatch
 sample nearest the limit.
 
 | row | limit | worst | at | range over runs |
@@ -43,22 +43,24 @@ sample nearest the limit.
 | open-loop DC gain | >= 70 dB | 76.5 dB | ff | 76.5 to 77.1 dB |
 | unity-gain frequency | >= 10 MHz | 20.2 MHz | ff | 20.2 to 20.9 MHz |
 | phase margin, gain of two | >= 55 deg | 60.5 deg | ff | 60.5 to 64.5 deg |
-| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -72.4 dBc | ss | -74.1 to -72.4 dBc |
+| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -72.3 dBc | ss | -74.1 to -72.3 dBc |
 | THD stretch | <= -70 dBc | -73.3 dBc | tt | tt only |
-| offset after calibration, 10 seeds | <= 0.6 mV | 0.30 mV | ss seed 5 | -0.29 to 0.30 mV |
+| offset after calibration, 10 seeds | <= 0.6 mV | 0.33 mV | tt seed 5 | -0.29 to 0.33 mV |
 | offset before trim, sigma | none | 0.95 mV | tt, 10 seeds | |
 | trim range, shorter side | >= 15 mV | 16.9 mV | ss | 16.9 to 19.3 mV |
 | cycles from reset release to code fixed | <= 64 | 63 | tt | 63 |
 | input noise at 100 kHz | <= 30 nV/rtHz | 24.9 nV/rtHz | ff | 21.7 to 24.9 nV/rtHz |
-| power | <= 3 mW | 1.70 mW | tt | tt only |
+| power | <= 3 mW | 1.73 mW | tt | tt only |
 | lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.92 V | ss | 0.82 to 0.92 V |
 | highest input common mode, 3.0 V, -20 C | >= 2.0 V | 2.87 V | ss | 2.87 to 2.89 V |
 | whole macro at tt, calibration then sine | <= -60 dBc | -73.3 dBc | tt | tt only |
-| whole macro at every corner | <= -60 dBc | -72.4 dBc | ss | -74.1 to -72.4 dBc |
+| whole macro at every corner | <= -60 dBc | -72.3 dBc | ss | -74.1 to -72.3 dBc |
 | rounding move over one step (project row) | 0.35 to 0.65 | 0.490 | ss | 0.490 to 0.492 |
-| make-before-break at the switch gates (project row) | >= 50 ns | 101.6 ns | ff seed 4 | 101.6 to 103.0 ns |
+| make-before-break at the switch gates (project row) | >= 50 ns | 101.6 ns | ff seed 5 | 101.6 to 103.0 ns |
 | sampling latch offset with kickback (project row) | within 0.5 mV | 0.052 mV | ss | 0.028 to 0.052 mV |
-| kick on vcm after a strobe edge (project row) | <= 5 mV | 1.8 mV | ff | 0.76 to 1.81 mV |
+| kick on vcm after a strobe edge (project row) | <= 5 mV | 1.8 mV | ff | 0.76 to 1.79 mV |
+| output amplitude, THD bench (project row) | 1.56 to 1.64 Vpp | 1.595 Vpp | ff | 1.595 to 1.596 Vpp |
+| output amplitude, whole macro after calibration (project row) | 1.56 to 1.64 Vpp | 1.595 Vpp | ff | 1.595 to 1.596 Vpp |
 
 The rows of the model, the logic bench and the logic flow are not measured,
 because those parts are not built yet. The verdict of that run is SIGNOFF
