@@ -4,7 +4,7 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist sim cal-mc test unit signoff clean check-corner check-seeds cosim-check
+.PHONY: all netlist layout layout-png rules pex sim records cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check
 all: netlist cosim
 
 include mk/cosim.mk
@@ -14,6 +14,39 @@ xschem/trim_dac.sch: xschem/trim_dac.tcl
 
 netlist: xschem/trim_dac.sch
 	tclsh scripts/netlist.tcl $(CELLS)
+
+# ota_core drawn by one Magic script from its three leaf netlists, and the
+# schematic that LVS compares it with
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := ota_stage1 ota_stage2 trim_dac
+
+# the blocks load any .mag left in the folder, so it starts empty
+layout: netlist
+	rm -rf build/layout
+	mkdir -p build/layout
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) spice/ota_core.spice > build/layout/ota_core.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ota_core.tcl) \
+	    </dev/null >magic.log 2>&1 || { tail -n 30 magic.log >&2; exit 1; }
+	test -s build/layout/ota_core.gds
+
+# the two rules of the kit that the deck leaves to the project, LU.b and the
+# space beside wide metal, measured on the drawn core and held to the rows of
+# signoff/ota_core.toml, which signoff can't run on a GDS alone
+PYTHON_EXE ?= /opt/eda/bin/python3
+rules:
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/ota_core.gds ota_core > build/layout/rules.txt
+	tclsh scripts/rules_judge.tcl build/layout/rules.txt \
+	    lub_distance_um max 20 wide_space_violations max 0 wide_space_margin_um min 0
+
+# the picture of the drawn core in the README and the datasheet, committed
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_core.gds $(LYP) doc/ota_core.png
+
+# extraction, then the op-amp benches at tt on it beside the schematic
+pex: layout cosim
+	signoff extract signoff/ota_core.toml ota_core
+	tclsh scripts/pex_compare.tcl
 
 # one bench at one corner, with vdd and temp moved when given
 AT := $(if $(VDD),--at vdd=$(VDD)) $(if $(TEMP),--at temp=$(TEMP))
@@ -33,6 +66,23 @@ cal-mc: check-corner check-seeds all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --samples $(SEEDS) $(AT) --out build/cal-mc
 	tclsh scripts/cal_table.tcl build/cal-mc
 
+# the block benches at the crossings of tb/crossings.toml, outside CI, on the
+# extracted core
+CROSSINGS := ss_hot ff_low ff_cold ss_bcs ff_wcs
+CROSSING_BENCHES := openloop loop noise inputrange trim thd latch shifters
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES))) ss_wide.shifters
+CROSSING_JOBS ?= 6
+
+crossings: layout
+	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS)
+
+# device-level records on the schematic (operating point, noise shares) at
+# the three corners, outside CI
+RECORD_RUNS := $(foreach corner,$(CORNERS),$(corner).operating_point $(corner).noise_shares)
+
+records: layout
+	tclsh scripts/sims.tcl 6 tb/records.toml build/records --schematic $(RECORD_RUNS)
+
 unit:
 	tclsh tests/run.tcl
 
@@ -40,12 +90,10 @@ unit:
 cosim-check: cosim
 	signoff sim tests/cases/cal_sar_cosim.toml cosim --corner $(CORNER)
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: all layout
+	tclsh scripts/signoff_all.tcl
 
-signoff: all
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
-test: all unit signoff
+test: all unit layout rules signoff
 
 clean:
 	rm -rf build

@@ -25,8 +25,8 @@ Plan review
      - serious
      - DAC unit sized at the cold corner; range counted on the shorter
        side, 31 codes up from mid-scale.
-     - trim bench, row trim_range at tt, ss and ff. The ff, -20 C crossing
-       has not been run yet.
+     - trim bench, row trim_range at tt, ss and ff, and at the crossings of
+       ``make crossings`` (ff at -20 C among them), recorded in Long runs.
    * - 2
      - Rounding cell shifts the trim the wrong way for one code polarity,
        and the search keeps the code next to the nearest.
@@ -120,9 +120,13 @@ Second reading
      - Rows required on the extracted core are held on schematics only, and
        the CI budget leaves out their runs.
      - serious
-     - A configuration of kind analog for ota_core holds those rows on the
-       extracted netlist at the same limits.
-     - Not built yet: the layout and that configuration are pending.
+     - ota_core is drawn, and it is the listed cell of the macro's
+       configuration with its layout and capacitance extraction, so every
+       locked row runs on the extracted core at the same limits. A
+       configuration of kind analog for ota_core alone holds its DRC, LVS,
+       extraction and open-loop gain.
+     - signoff/sibling_ota.toml and signoff/ota_core.toml in CI (see
+       finding 19).
    * - 12
      - No block gives the make-before-break that the decide edge needs,
        since the state table switched both lines on one edge.
@@ -136,3 +140,106 @@ Second reading
      - The model puts gm1 into an out1 node and a nonlinear second stage
        with Cc and Rz around it, fitted from the DC transfer runs.
      - Not built yet: the model is pending with this rule.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The drawn core adds capacitance on x, out1 and out, and the phase
+       margin was 60.5 deg at ff on the schematic with its estimated wire
+       loads.
+     - serious
+     - The estimated wire loads left the three leaf schematics once the
+       core was drawn; the margin is judged on the extraction. Rz and Cc
+       kept their values, since the extracted core keeps more than 7 deg
+       over the limit.
+     - loop bench, row phase_margin, on the extracted core at every corner
+       in CI. ``signoff sim signoff/sibling_ota.toml loop --corner X`` on
+       the extraction read 63.4, 64.4 and 62.3 deg at tt, ss and ff, and
+       ``make crossings`` 60.5 deg or more at every crossing.
+   * - 15
+     - Sizing comments stated gm/ID about 12 and gm1 0.37 mS in stage 1, and
+       2.5 uA in the bias branches, against the simulated operating point.
+     - minor
+     - Every leaf cell's sizing comments state the simulated tt figures.
+       The operating_point bench prints gm1, gds of pair and mirror, and
+       A1 = gm1/(gds2 + gds4) beside stage 1's simulated gain.
+     - ``make records`` (schematic, three corners), row stage1_hand_gain of
+       tb/records.toml: hand over simulated 1.000 to 1.001, recorded in
+       Long runs.
+   * - 16
+     - The trim DAC's cascodes left saturation (25 mV across the MSB
+       cascode at ff), so the cascoded bias was not cascoded.
+     - serious
+     - pcas diode 4 um by 4 um in place of 2 um by 8 um (see Design
+       failures).
+     - trim bench prints cascode_vsd_min_v and source_vsd_min_v over codes
+       0, 32, 33 and 63; the project's rows dac_cascode_headroom and
+       dac_source_headroom hold both at 0.25 V or more at every corner in
+       CI, and ``make crossings`` ran them at the crossings.
+   * - 17
+     - The macro bench was CI's critical path (about 690 s a corner),
+       because the running clock keeps the time step short through the
+       whole sine.
+     - minor
+     - The sine settles for one period before the two measured ones, not
+       four; the bench prints settle_drift_mv, the change of the output
+       from the first measured period to the second.
+     - Row macro_settling holds the drift to 0.08 mV at every corner in
+       CI; at tt it read 0.0034 mV with THD unchanged at -73.3 dBc.
+   * - 18
+     - The noise row in the README was read as the op-amp's noise, but it
+       is referred to the column source and holds the 10 kOhm source and
+       the divider.
+     - minor
+     - The README says so beside the figure, with the op-amp's own share.
+     - ``make records``, noise_shares bench (schematic): op-amp share 12.96
+       to 15.2 nV/rtHz over ss, tt and ff.
+   * - 19
+     - With the core extracted flat, its devices are renumbered, and any
+       bench that probes a device inside the core fails, which voids the
+       run.
+     - serious
+     - Benches in CI probe nets only: the inputrange bench reads its low
+       edge from a replica tail in the bench, biased from nbias with its
+       drain on the core's tail net; the noise bench prints the total only.
+       The device breakdowns are schematic records (``make records``).
+     - Every bench of signoff/sibling_ota.toml runs on the extraction in CI.
+   * - 20
+     - The kit's deck leaves LU.b and the space beside wide metal to the
+       project, and a layout could pass DRC with both broken.
+     - serious
+     - tools/layout_rules.py measures both on the GDS; ``make rules`` holds
+       LU.b at 20 um, the violations at 0 and the margin at 0 um or more,
+       and fails ``make test`` otherwise. signoff refuses the rows as a
+       command bench, since it reads no netlist: they stand in the pending
+       list with a reason that starts with 'tool:'.
+     - tests/layout_rules.test on the GDS cases of tests/cases/rules, inside
+       and outside each of the four spaces and an N+ strip tied at one end;
+       ``make rules`` in CI.
+   * - 21
+     - A patch to a leaf schematic of the core changes nothing that CI
+       simulates once the core runs from its layout.
+     - serious
+     - One fault patches the layout script (the ring around m7 drawn in
+       metal1 alone, no tie near the second stage), caught by ``make
+       rules``; one patches feedback_network, which stays schematic (one R1
+       unit left out, gain 2.33), caught by row thd_amplitude.
+     - faults check of signoff/ota_core.toml and signoff/sibling_ota.toml
+       in CI.
+   * - 22
+     - The drawn core's DRC, LVS and extraction, if run after the macro's
+       configuration, lengthen CI past its 30 minutes.
+     - minor
+     - ``make signoff`` starts every configuration at once, the analog ones
+       with two threads, and prints each bench's wall time after the logs.
+     - The CI run in the README.

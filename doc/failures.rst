@@ -100,3 +100,35 @@ point of bias_mirror and sampling_latch together), with a gain near 5 instead
 of 17, and the latch rows judged a latch that the macro did not hold. The
 tail is now one 12 um by 1 um unit of the bias mirror, and the latch bench
 takes nbias from bias_mirror itself.
+
+Trim DAC cascodes in triode
+---------------------------
+
+The operating point of the trim bench showed the DAC's cascodes with 25 mV
+across them at ff (MSB cell, against a saturation voltage of 155 mV) and
+149 mV at tt (against 117 mV), and the bias reference's own cascode alike.
+pcas came from a 2 um by 8 um diode at about 3 uA, 1.57 V below avdd at ff,
+so the cascode sources sat above x by less than a saturation voltage, because
+the cascodes carry a body effect of about 0.15 V from their shared NWell. The
+units then hung on their long sources alone. The pcas diode is now 4 um by
+4 um, which puts pcas 1.2 to 1.4 V below avdd. The unit sources keep 0.30 V
+or more and the cascodes 0.34 V or more at every corner (trim bench,
+schematic), and the project's rows dac_cascode_headroom and
+dac_source_headroom hold both at 0.25 V or more.
+
+Layout built from stale cells
+-----------------------------
+
+A second ``make layout`` drew a core whose stage 2 did not follow a change of
+its script: Magic loads a cell from a .mag file in its working folder before
+it runs a script that creates the same cell, so the script drew over the old
+cell. The layout target now empties build/layout before Magic starts.
+
+Trim bench read nets that the extraction renames
+------------------------------------------------
+
+The trim bench's headroom figures first read the DAC's inner nets by their
+schematic path (xdac.s0). The flat extraction of ota_core names them xdac_s0,
+so on the extracted core the run stopped with an unknown vector. The bench now
+reads the extraction's names, and like every bench in CI it probes nets only;
+device-level figures are schematic records (make records).

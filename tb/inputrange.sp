@@ -18,15 +18,21 @@ eshift shifted out src ref 1
 lbreak shifted inn 1T
 cbreak inn 0 1
 
+* replica of the tail M5, its drain held at the core's tail net, so that its
+* saturation margin can be read without probing a device inside the core;
+* xstage1_tail is the extraction's name of stage 1's tail net
+xreplica replica xamp.nbias 0 0 sg13_hv_nmos w=72u l=1u ng=6
+breplica replica 0 v = v(xamp.xcore.xstage1_tail)
+
 * each analysis starts its operating point afresh, and the high-gain loop
 * fails to converge now and then without a hint
 .nodeset v(out)=1.6
 
 .control
 * low edge: the tail leaves saturation
-save @n.xamp.xcore.xstage1.xm5.nsg13_hv_nmos[vds] @n.xamp.xcore.xstage1.xm5.nsg13_hv_nmos[vdss] out
+save @n.xreplica.nsg13_hv_nmos[vds] @n.xreplica.nsg13_hv_nmos[vdss] out
 dc vin 0.8 2.0 0.005
-let tail_margin = @n.xamp.xcore.xstage1.xm5.nsg13_hv_nmos[vds] - @n.xamp.xcore.xstage1.xm5.nsg13_hv_nmos[vdss]
+let tail_margin = @n.xreplica.nsg13_hv_nmos[vds] - @n.xreplica.nsg13_hv_nmos[vdss]
 meas dc low_saturation_v when tail_margin=0 rise=1
 
 * gain at each common mode in 10 mV steps, outward from 1.6 V so that each

@@ -261,6 +261,33 @@ test resample-3 {a record that starts after the window fails} -body {
     measure::resample {1e-6 2e-6 3e-6} {0 0 0} 0.5e-6 1e6 1 16
 } -returnCodes error -match glob -result {*after the window start*}
 
+# settling
+
+test drift-1 {a settled sine drifts by no more than the interpolation error} -body {
+    set times [ragged_times 60e-6]
+    set values [lmap t $times {expr {1.6 + 0.8 * sin(2 * $pi * 100e3 * $t)}}]
+    expr {[measure::period_drift $times $values 40e-6 100e3 256] < 1e-5}
+} -result 1
+
+test drift-2 {a ramp under the sine drifts by its slope times one period} -body {
+    set times [ragged_times 60e-6]
+    set values [lmap t $times {expr {1.6 + 3e3 * $t + 0.8 * sin(2 * $pi * 100e3 * $t)}}]
+    near [measure::period_drift $times $values 40e-6 100e3 256] 0.03 1e-5
+} -result 1
+
+test drift-3 {a record that ends before the second period fails} -body {
+    set times [ragged_times 55e-6]
+    measure::period_drift $times [lrepeat [llength $times] 0] 40e-6 100e3 256
+} -returnCodes error -match glob -result {*before the window end*}
+
+test drift-4 {a step inside the first period counts, one after the second does not} -body {
+    set times [ragged_times 70e-6]
+    set early [lmap t $times {expr {$t < 42e-6 ? 0.005 : 0.0}}]
+    set late [lmap t $times {expr {$t > 61e-6 ? 0.005 : 0.0}}]
+    list [near [measure::period_drift $times $early 40e-6 100e3 256] 0.005 1e-9] \
+        [near [measure::period_drift $times $late 40e-6 100e3 256] 0 1e-9]
+} -result {1 1}
+
 # spectrum
 
 test dft-1 {bin amplitude is the tone amplitude, and dc its level} -body {
@@ -437,8 +464,9 @@ test thd_post-1 {figures from a ragged record} -body {
         [near [dict get $values hd2_dbc] -50 0.05] \
         [near [dict get $values hd3_dbc] -63 0.05] \
         [near [dict get $values sfdr_db] 50 0.05] \
-        [near [dict get $values amplitude_vpp] 1.6 1e-4]
-} -result {0 {thd_dbc hd2_dbc hd3_dbc sfdr_db amplitude_vpp} 1 1 1 1 1}
+        [near [dict get $values amplitude_vpp] 1.6 1e-4] \
+        [near [dict get $values settle_drift_mv] 0 0.01]
+} -result {0 {thd_dbc hd2_dbc hd3_dbc sfdr_db amplitude_vpp settle_drift_mv} 1 1 1 1 1 1}
 
 test thd_post-2 {a missing record fails} -body {
     thd_case - $thd_cfg

@@ -211,6 +211,20 @@ proc measure::resample {times values t0 f0 periods n} {
     return $samples
 }
 
+# largest change of the waveform from the first period of a record to the
+# second: zero once a periodic output has settled
+proc measure::period_drift {times values t0 f0 n} {
+    set samples [resample $times $values $t0 $f0 2 [expr {2 * $n}]]
+    set drift 0.0
+    for {set i 0} {$i < $n} {incr i} {
+        set change [expr {abs([lindex $samples [expr {$i + $n}]] - [lindex $samples $i])}]
+        if {$change > $drift} {
+            set drift $change
+        }
+    }
+    return $drift
+}
+
 # spectrum
 
 proc measure::Scale {k n magnitude} {

@@ -31,6 +31,8 @@ proc main {} {
     lappend lines [measure::figure sfdr_db [measure::sfdr_db $samples $periods]]
     lappend lines [measure::figure amplitude_vpp \
         [expr {2.0 * [measure::dft_amplitude $samples $periods]}]]
+    set drift [measure::period_drift [dict get $record time] [dict get $record out] $t0 $f0 256]
+    lappend lines [measure::figure settle_drift_mv [expr {1e3 * $drift}]]
     puts [join $lines \n]
 }
 

@@ -24,13 +24,13 @@ C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m
 C {lab_pin.sym} 300 370 0 1 {name=l7 lab=nbias}
 C {lab_pin.sym} 300 430 0 1 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MN1 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2.5 uA into the pbias branch} 460 180 0 0 0.25 0.25 {}
+T {3.2 uA into the pbias branch} 460 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 170 0 1 {name=l9 lab=pbias}
 C {lab_pin.sym} 380 200 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 420 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 420 200 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=MP1 l=8u w=48u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {24 DAC units, so a unit carries 2.5 uA / 24 and the step is 0.54 mV at ss} 460 -220 0 0 0.25 0.25 {}
+T {24 DAC units, so a unit carries 3.2 uA / 24 = 0.135 uA and the step is 0.54 mV at ss} 460 -220 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 -230 0 1 {name=l13 lab=avdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=pbias}
 C {lab_pin.sym} 420 -170 0 1 {name=l15 lab=pmid}
@@ -41,14 +41,15 @@ C {lab_pin.sym} 420 -30 0 1 {name=l17 lab=pmid}
 C {lab_pin.sym} 380 0 0 0 {name=l18 lab=pcas}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=pbias}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MP3 l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak diode, so pcas sits a saturation voltage below pbias} 860 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pcas 1.2 to 1.4 V below avdd: the unit sources keep 0.30 V or more
+and the cascodes 0.34 V or more, against saturation voltages of 0.15 to 0.19 V}} 860 -120 0 0 0.25 0.25 {}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=avdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=pcas}
 C {lab_pin.sym} 820 -70 0 1 {name=l23 lab=pcas}
 C {lab_pin.sym} 820 -100 0 1 {name=l24 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=MN2 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {2.5 uA into the pcas branch} 860 180 0 0 0.25 0.25 {}
+T {3.2 uA into the pcas branch} 860 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 820 170 0 1 {name=l25 lab=pcas}
 C {lab_pin.sym} 780 200 0 0 {name=l26 lab=nbias}
 C {lab_pin.sym} 820 230 0 1 {name=l27 lab=vss}

@@ -12,7 +12,8 @@ C {iopin.sym} -400 -220 0 0 {name=p5 lab=nbias}
 C {iopin.sym} -400 -200 0 0 {name=p6 lab=x}
 C {iopin.sym} -400 -180 0 0 {name=p7 lab=out1}
 T {mirror: same L and current density as M6,
-so out1 rests where M6 draws 400 uA} 60 -20 0 0 0.25 0.25 {}
+so out1 rests where M6 draws 438 uA at tt;
+gds 0.36 uS} 60 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M3 l=1u w=48u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=x}
@@ -28,28 +29,18 @@ C {lab_pin.sym} 20 170 0 1 {name=l9 lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 20 230 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 20 200 0 1 {name=l12 lab=vss}
-T {pair: 30 uA at gm/ID about 12, gm1 0.37 mS at tt,
-20 MHz on 3 pF; L 1.2 um and WL 96 um2 a side
-hold its flicker near 12 nV/rtHz at 100 kHz} 360 180 0 0 0.25 0.25 {}
+T {pair: 30 uA at gm/ID 15.7, gm1 0.47 mS and gds 3.1 uS
+at tt, 25 MHz on 3 pF; A1 = gm1/(gds1 + gds4) is 42.6 dB;
+L 1.2 um and WL 96 um2 a side for flicker} 360 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M1 l=1.2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=vss}
-T {tail: one device, 6 fingers of the 10 uA bias unit;
-VDS,sat near 0.1 V keeps the input working below 1.2 V} 210 380 0 0 0.25 0.25 {}
+T {tail: one device, 6 fingers of the 10 uA bias unit,
+60 uA; VDS,sat 0.14 to 0.17 V keeps the input working below 1.2 V} 210 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 400 0 0 {name=M5 l=1u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 400 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 430 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 170 400 0 1 {name=l20 lab=vss}
-T {wire loads} 540 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l21 lab=x}
-C {lab_pin.sym} 500 30 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l23 lab=out1}
-C {lab_pin.sym} 600 30 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 1 {name=l25 lab=tail}
-C {lab_pin.sym} 700 30 0 1 {name=l26 lab=vss}

@@ -10,13 +10,15 @@ C {iopin.sym} -400 -260 0 0 {name=p3 lab=out1}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=nbias}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M6 l=1u w=640u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {400 uA at the mirror's current density, 40 of its fingers} 60 -20 0 0 0.25 0.25 {}
+T {the mirror's current density, 40 of its fingers:
+438 uA and gm6 3.7 mS at tt} 60 -20 0 0 0.25 0.25 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=out1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M7 l=1u w=480u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sink, 40 fingers of the 10 uA bias unit} 60 180 0 0 0.25 0.25 {}
+T {sink, 40 fingers of the 10 uA bias unit; it runs
+above the diode's VDS, so it carries 438 uA} 60 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
@@ -38,10 +40,4 @@ C {lab_pin.sym} 500 130 0 1 {name=l16 lab=out}
 C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=Cc4 model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 70 0 1 {name=l17 lab=cz}
 C {lab_pin.sym} 600 130 0 1 {name=l18 lab=out}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=C1 model=cparasitic C=40f spiceprefix=X}
-T {wire loads} 740 80 0 0 0.25 0.25 {}
-C {lab_pin.sym} 700 70 0 1 {name=l19 lab=out}
 C {lab_pin.sym} 700 130 0 1 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 70 0 1 {name=l21 lab=cz}
-C {lab_pin.sym} 800 130 0 1 {name=l22 lab=vss}

@@ -11,10 +11,10 @@ T {100 fF on each output soaks up the
 latch's charge at the strobe; 28 ns is
 still short against the strobe period} 480 -150 0 0 0.2 0.2 {}
 T {wire loads} -40 520 0 0 0.4 0.4 {}
-T {gm/ID about 17 at 5 uA (0.25 uA a square);
+T {gm/ID 18 at 5 uA at tt (0.25 uA a square);
 WL 80 um2 keeps the pair sigma near 1.1 mV} -60 50 0 0 0.2 0.2 {}
 T {one 12u/1u unit of the bias mirror, 10 uA} 60 250 0 0 0.2 0.2 {}
-T {200 k: 1 V drop, gain gm R about 17,
+T {200 k: 1 V drop, gain gm R about 18,
 so the latch's own offset is divided well
 below the pair's} -60 -150 0 0 0.2 0.2 {}
 T {1.5 pF local reservoir on vcm

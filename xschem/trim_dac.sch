@@ -89,7 +89,7 @@ C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=avdd}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=pbias}
 C {lab_pin.sym} 920 30 0 1 {name=l51 lab=s3}
 C {lab_pin.sym} 920 0 0 1 {name=l52 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MC3 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 200 0 0 {name=MC3 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l53 lab=s3}
 C {lab_pin.sym} 880 200 0 0 {name=l54 lab=pcas}
 C {lab_pin.sym} 920 230 0 1 {name=l55 lab=c3}
@@ -109,17 +109,17 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l65 lab=avdd}
 C {lab_pin.sym} 1180 0 0 0 {name=l66 lab=pbias}
 C {lab_pin.sym} 1220 30 0 1 {name=l67 lab=s4}
 C {lab_pin.sym} 1220 0 0 1 {name=l68 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MC4 l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MC4 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l69 lab=s4}
 C {lab_pin.sym} 1180 200 0 0 {name=l70 lab=pcas}
 C {lab_pin.sym} 1220 230 0 1 {name=l71 lab=c4}
 C {lab_pin.sym} 1220 200 0 1 {name=l72 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 400 0 0 {name=MX4 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 400 0 0 {name=MX4 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 370 0 1 {name=l73 lab=c4}
 C {lab_pin.sym} 1120 400 0 0 {name=l74 lab=db4}
 C {lab_pin.sym} 1160 430 0 1 {name=l75 lab=x}
 C {lab_pin.sym} 1160 400 0 1 {name=l76 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=MO4 l=0.5u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 400 0 0 {name=MO4 l=0.5u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1280 370 0 1 {name=l77 lab=c4}
 C {lab_pin.sym} 1240 400 0 0 {name=l78 lab=d4}
 C {lab_pin.sym} 1280 430 0 1 {name=l79 lab=out1}
@@ -129,22 +129,22 @@ C {lab_pin.sym} 1520 -30 0 1 {name=l81 lab=avdd}
 C {lab_pin.sym} 1480 0 0 0 {name=l82 lab=pbias}
 C {lab_pin.sym} 1520 30 0 1 {name=l83 lab=s5}
 C {lab_pin.sym} 1520 0 0 1 {name=l84 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MC5 l=1u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 200 0 0 {name=MC5 l=1u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l85 lab=s5}
 C {lab_pin.sym} 1480 200 0 0 {name=l86 lab=pcas}
 C {lab_pin.sym} 1520 230 0 1 {name=l87 lab=c5}
 C {lab_pin.sym} 1520 200 0 1 {name=l88 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=MX5 l=0.5u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 400 0 0 {name=MX5 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 370 0 1 {name=l89 lab=c5}
 C {lab_pin.sym} 1420 400 0 0 {name=l90 lab=db5}
 C {lab_pin.sym} 1460 430 0 1 {name=l91 lab=x}
 C {lab_pin.sym} 1460 400 0 1 {name=l92 lab=avdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 400 0 0 {name=MO5 l=0.5u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 400 0 0 {name=MO5 l=0.5u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 370 0 1 {name=l93 lab=c5}
 C {lab_pin.sym} 1540 400 0 0 {name=l94 lab=d5}
 C {lab_pin.sym} 1580 430 0 1 {name=l95 lab=out1}
 C {lab_pin.sym} 1580 400 0 1 {name=l96 lab=avdd}
-T {2 um by 8 um unit, about 0.14 uA, for matching in strong inversion} 0 -60 0 0 0.25 0.25 {}
+T {2 um by 8 um unit, 0.135 uA, for matching in strong inversion} 0 -60 0 0 0.25 0.25 {}
 T {cascodes keep the unit current off the x and out1 voltages} 0 140 0 0 0.25 0.25 {}
 T {steering pairs switched rail to rail from the level shifters} 0 460 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 0 0 0 {name=MSH l=16u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -168,15 +168,3 @@ C {lab_pin.sym} 1840 400 0 0 {name=l110 lab=round}
 C {lab_pin.sym} 1880 430 0 1 {name=l111 lab=out1}
 C {lab_pin.sym} 1880 400 0 1 {name=l112 lab=avdd}
 T {half unit, into out1 during the search and into x after it} 1800 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l113 lab=x}
-C {lab_pin.sym} 2200 30 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2300 -30 0 1 {name=l115 lab=out1}
-C {lab_pin.sym} 2300 30 0 1 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l117 lab=pbias}
-C {lab_pin.sym} 2400 30 0 1 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=C4 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 1 {name=l119 lab=pcas}
-C {lab_pin.sym} 2500 30 0 1 {name=l120 lab=vss}

@@ -35,11 +35,14 @@ for {set k 0} {$k < 6} {incr k} {
     set units [expr {1 << $k}]
     set x [expr {$k * 300}]
     device pmos MS$k $x 0 [expr {$unit_w * $units}] $unit_l $units s$k pbias avdd avdd
-    device pmos MC$k $x 200 [expr {$unit_w * $units}] 1 1 c$k pcas s$k avdd
-    device pmos MX$k [expr {$x - 60}] 400 $units 0.5 1 x db$k c$k avdd
-    device pmos MO$k [expr {$x + 60}] 400 $units 0.5 1 out1 d$k c$k avdd
+    # fingers of at most 8 um, so that a cell's cascode and switches stay short
+    set fingers [expr {max(1, $units / 4)}]
+    device pmos MC$k $x 200 [expr {$unit_w * $units}] 1 $fingers c$k pcas s$k avdd
+    set fingers [expr {max(1, $units / 8)}]
+    device pmos MX$k [expr {$x - 60}] 400 $units 0.5 $fingers x db$k c$k avdd
+    device pmos MO$k [expr {$x + 60}] 400 $units 0.5 $fingers out1 d$k c$k avdd
 }
-text 0 -60 "$unit_w um by $unit_l um unit, about 0.14 uA, for matching in strong inversion"
+text 0 -60 "$unit_w um by $unit_l um unit, 0.135 uA, for matching in strong inversion"
 text 0 140 "cascodes keep the unit current off the x and out1 voltages"
 text 0 460 "steering pairs switched rail to rail from the level shifters"
 
@@ -50,15 +53,6 @@ device pmos MCH $x 200 [expr {$unit_w / 2}] 1 1 ch pcas sh avdd
 device pmos MXH [expr {$x - 60}] 400 1 0.5 1 x roundb ch avdd
 device pmos MOH [expr {$x + 60}] 400 1 0.5 1 out1 round ch avdd
 text $x -60 "half unit, into out1 during the search and into x after it"
-
-# wire loads
-set x 2200
-foreach {net cap} {x 20f out1 20f pbias 30f pcas 30f} {
-    lappend lines "C {sg13g2_pr/cap_cpara.sym} $x 0 0 0 {name=C[incr wire] model=cparasitic C=$cap spiceprefix=X}"
-    lappend lines "C {lab_pin.sym} $x -30 0 1 {name=l[incr label] lab=$net}"
-    lappend lines "C {lab_pin.sym} $x 30 0 1 {name=l[incr label] lab=vss}"
-    incr x 100
-}
 
 set fd [open [file join [file dirname [info script]] trim_dac.sch] w]
 puts $fd [join $lines \n]

@@ -1,0 +1,64 @@
+#!/usr/bin/env tclsh
+# signoff run on every configuration at once, so that the single-threaded
+# DRC, LVS and extraction of a drawn block overlap the simulations
+
+set cores [exec nproc]
+set configs {}
+foreach path [lsort [glob -nocomplain signoff/*.toml]] {
+    if {![string match *.limits.toml $path]} {
+        lappend configs $path
+    }
+}
+if {[llength $configs] == 0} {
+    puts stderr "signoff_all: no configuration in signoff/"
+    exit 1
+}
+
+# a drawn block's run is mostly one thread, so it gets two cores
+proc kind {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    if {[regexp -line {^kind\s*=\s*"(\w+)"} $text -> kind]} {
+        return $kind
+    }
+    return ""
+}
+set drawn [llength [lmap path $configs {expr {[kind $path] eq "analog" ? $path : [continue]}}]]
+set others [expr {[llength $configs] - $drawn}]
+set left [expr {max(1, $cores - 2 * $drawn)}]
+
+file mkdir build/signoff
+set running {}
+foreach path $configs {
+    set name [file rootname [file tail $path]]
+    set jobs [expr {[kind $path] eq "analog" ? 2 : max(1, $left / max(1, $others))}]
+    set log build/signoff/$name.log
+    set started [clock seconds]
+    set channel [open [list | sh -c "signoff run $path -j $jobs >$log 2>&1; echo \$?"] r]
+    lappend running [list $path $name $log $channel $started]
+}
+
+set status 0
+foreach entry $running {
+    lassign $entry path name log channel started
+    set code [string trim [read $channel]]
+    close $channel
+    set fd [open $log]
+    puts [read $fd]
+    close $fd
+    puts "signoff run $path: exit $code, [expr {[clock seconds] - $started}] s"
+    if {$code ne "0"} {
+        set status 1
+    }
+}
+
+puts "\nbench run times:"
+if {[catch {exec tclsh scripts/bench_times.tcl {*}[lmap entry $running {
+        string cat build/signoff/ [lindex $entry 1]}]} times]} {
+    puts $times
+    set status 1
+} else {
+    puts $times
+}
+exit $status
