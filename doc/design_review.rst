@@ -165,7 +165,7 @@ Review of the first cut
      - loop bench, row phase_margin, on the extracted core at every corner
        in CI. ``signoff sim signoff/sibling_ota.toml loop --corner X`` on
        the extraction read 63.4, 64.4 and 62.3 deg at tt, ss and ff, and
-       ``make crossings`` 60.5 deg or more at every crossing.
+       ``make crossings`` 60.1 deg or more at every crossing (ff at -20 C).
    * - 15
      - Sizing comments stated gm/ID about 12 and gm1 0.37 mS in stage 1, and
        2.5 uA in the bias branches, against the simulated operating point.
