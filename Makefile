@@ -4,10 +4,11 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist layout layout-png rules pex sim records cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check
+.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check
 all: netlist cosim
 
 include mk/cosim.mk
+include mk/logic.mk
 
 xschem/trim_dac.sch: xschem/trim_dac.tcl
 	tclsh $<
@@ -29,14 +30,11 @@ layout: netlist
 	    </dev/null >magic.log 2>&1 || { tail -n 30 magic.log >&2; exit 1; }
 	test -s build/layout/ota_core.gds
 
-# the two rules of the kit that the deck leaves to the project, LU.b and the
-# space beside wide metal, measured on the drawn core and held to the rows of
-# signoff/ota_core.toml, which signoff can't run on a GDS alone
+# the two rules of the kit that its deck leaves to the project, LU.b and the
+# space beside wide metal, measured on the drawn core (rows of the rules bench)
 PYTHON_EXE ?= /opt/eda/bin/python3
-rules:
-	$(PYTHON_EXE) tools/layout_rules.py build/layout/ota_core.gds ota_core > build/layout/rules.txt
-	tclsh scripts/rules_judge.tcl build/layout/rules.txt \
-	    lub_distance_um max 20 wide_space_violations max 0 wide_space_margin_um min 0
+rules: layout
+	$(PYTHON_EXE) tools/layout_rules.py build/layout/ota_core.gds ota_core
 
 # the picture of the drawn core in the README and the datasheet, committed
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
@@ -55,8 +53,8 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
 
-sim: check-corner all
-	signoff sim $(CONFIG) macro --corner $(CORNER) $(AT)
+sim: check-corner all layout
+	tclsh scripts/sim.tcl $(CONFIG) $(CORNER) build/sim $(AT)
 
 check-seeds:
 	@case "$(SEEDS)" in ''|*[!0-9]*|0) \
@@ -64,7 +62,10 @@ check-seeds:
 
 cal-mc: check-corner check-seeds all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --samples $(SEEDS) $(AT) --out build/cal-mc
-	tclsh scripts/cal_table.tcl build/cal-mc
+	mkdir -p doc/records
+	tclsh scripts/cal_table.tcl build/cal-mc > build/cal-mc/table.txt; status=$$?; \
+	    cat build/cal-mc/table.txt; \
+	    $(call RECORD,$(SEEDS) seeds,build/cal-mc/table.txt,cal_mc_$(CORNER).txt); exit $$status
 
 # the block benches at the crossings of tb/crossings.toml, outside CI, on the
 # extracted core
@@ -73,15 +74,28 @@ CROSSING_BENCHES := openloop loop noise inputrange trim thd latch shifters
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES))) ss_wide.shifters
 CROSSING_JOBS ?= 6
 
+# a record for the datasheet: the output, under a line that names the run
+RECORD = { echo "\# make $@ at $$(git describe --always --dirty) on $$(date -u +%F), $(1)"; cat $(2); } > doc/records/$(3)
+
 crossings: layout
-	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS)
+	mkdir -p build doc/records
+	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS) \
+	    > build/crossings.txt; status=$$?; cat build/crossings.txt; \
+	    $(call RECORD,extracted core,build/crossings.txt,crossings.txt); exit $$status
 
 # device-level records on the schematic (operating point, noise shares) at
 # the three corners, outside CI
 RECORD_RUNS := $(foreach corner,$(CORNERS),$(corner).operating_point $(corner).noise_shares)
 
 records: layout
-	tclsh scripts/sims.tcl 6 tb/records.toml build/records --schematic $(RECORD_RUNS)
+	mkdir -p build doc/records
+	tclsh scripts/sims.tcl 6 tb/records.toml build/records --schematic $(RECORD_RUNS) \
+	    > build/records.txt; status=$$?; cat build/records.txt; \
+	    $(call RECORD,schematic,build/records.txt,device.txt); exit $$status
+
+# the datasheet from the last make signoff and the records in doc/records
+datasheet:
+	tclsh doc/datasheet.tcl build/signoff/sibling_ota doc
 
 unit:
 	tclsh tests/run.tcl
@@ -93,7 +107,7 @@ cosim-check: cosim
 signoff: all layout
 	tclsh scripts/signoff_all.tcl
 
-test: all unit layout rules signoff
+test: all unit signoff
 
 clean:
 	rm -rf build

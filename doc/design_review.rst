@@ -218,24 +218,25 @@ Review of the first cut
      - The kit's deck leaves LU.b and the space beside wide metal to the
        project, and a layout could pass DRC with both broken.
      - serious
-     - tools/layout_rules.py measures both on the GDS; ``make rules`` holds
-       LU.b at 20 um, the violations at 0 and the margin at 0 um or more,
-       and fails ``make test`` otherwise. signoff refuses the rows as a
-       command bench, since it reads no netlist: they stand in the pending
-       list with a reason that starts with 'tool:'.
+     - tools/layout_rules.py measures both on the GDS. Its rules bench
+       runs in the macro's configuration, whose rows hold LU.b at 20 um,
+       the violations at 0 and the margin at 0 um or more. The
+       configuration of kind analog refuses it, because a command bench
+       there must read the simulated netlist.
      - tests/layout_rules.test on the GDS cases of tests/cases/rules, inside
        and outside each of the four spaces and an N+ strip tied at one end;
-       ``make rules`` in CI.
+       rows latch_up_tie_distance, wide_metal_space and wide_metal_margin
+       in CI.
    * - 21
      - A patch to a leaf schematic of the core changes nothing that CI
        simulates once the core runs from its layout.
      - serious
      - One fault patches the layout script (the ring around m7 drawn in
-       metal1 alone, no tie near the second stage), caught by ``make
-       rules``; one patches feedback_network, which stays schematic (one R1
-       unit left out, gain 2.33), caught by row thd_amplitude.
-     - faults check of signoff/ota_core.toml and signoff/sibling_ota.toml
-       in CI.
+       metal1 alone, no tie near the second stage), caught by row
+       latch_up_tie_distance. One patches feedback_network, which stays
+       schematic (one R1 unit left out, gain 2.33), caught by row
+       thd_amplitude.
+     - faults check of signoff/sibling_ota.toml in CI.
    * - 22
      - The drawn core's DRC, LVS and extraction, if run after the macro's
        configuration, lengthen CI past its 30 minutes.

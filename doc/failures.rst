@@ -132,3 +132,18 @@ schematic path (xdac.s0). The flat extraction of ota_core names them xdac_s0,
 so on the extracted core the run stopped with an unknown vector. The bench now
 reads the extraction's names, and like every bench in CI it probes nets only;
 device-level figures are schematic records (make records).
+
+Flow synthesised with no clock period
+-------------------------------------
+
+The stock flow reads the clock period for synthesis only from a line
+``set clk_period`` in the constraints. With the period under another name it
+synthesised against a period of 0 and gave no warning. The constraints now
+name it so.
+
+Icarus reported every output unknown
+------------------------------------
+
+In the reset test, ``$isunknown`` on a concatenation of the outputs always
+returned 1 under Icarus 13. The benches gather the outputs into one vector
+first and test that.

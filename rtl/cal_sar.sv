@@ -67,8 +67,8 @@ module cal_sar (
   end
 
   // state and switch registers
-  // each switch line is decoded from the next state into a flop of its own,
-  // so that none of them glitches
+  // each switch line is decoded from the next state into a flop, so that
+  // none of them glitches; synthesis may share a flop between equal lines
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       busy   <= 1'b0;

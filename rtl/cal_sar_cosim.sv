@@ -12,6 +12,7 @@ module cal_sar_cosim (
   localparam logic [12:0] HIGH_IN_RESET = 13'b1_00000_1_1_0_1_0_0_0;
 
   logic [12:0] levels;
+  int unsigned clocks_done;
 
   // d_cosim takes the most significant bit of each vector first
   cal_sar sar (
@@ -29,6 +30,28 @@ module cal_sar_cosim (
   );
 
   assign pins_out = levels ^ HIGH_IN_RESET;
+
+  // progress in the simulation log: each decision as it is taken, then the
+  // kept code; flushed at once, because ngspice's output to a file is buffered
+  always_ff @(posedge pins_in[2]) begin
+    if (sar.strobe) begin
+      $display("cal_sar: trial %b, below %0d", sar.trial, pins_in[0]);
+      $fflush;
+    end
+    if (sar.done_next && !sar.done) begin
+      $display("cal_sar: done, code %0d", sar.code_next);
+      $fflush;
+    end
+    if (!sar.done) begin
+      clocks_done <= 0;
+    end else begin
+      clocks_done <= clocks_done + 1;
+      if (clocks_done % 100 == 99) begin
+        $display("cal_sar: %0d clocks after done", clocks_done + 1);
+        $fflush;
+      end
+    end
+  end
 
 endmodule
 

@@ -14,7 +14,8 @@ if {[llength $configs] == 0} {
     exit 1
 }
 
-# a drawn block's run is mostly one thread, so it gets two cores
+# a drawn block's run is mostly one thread and ends within a minute or two,
+# so it gets two cores and the simulations keep every core
 proc kind {path} {
     set fd [open $path]
     set text [read $fd]
@@ -24,15 +25,20 @@ proc kind {path} {
     }
     return ""
 }
-set drawn [llength [lmap path $configs {expr {[kind $path] eq "analog" ? $path : [continue]}}]]
-set others [expr {[llength $configs] - $drawn}]
-set left [expr {max(1, $cores - 2 * $drawn)}]
 
 file mkdir build/signoff
+
+# the commit that the runs judge, for the datasheet
+set fd [open build/signoff/commit.txt w]
+if {[catch {exec git describe --always --dirty} commit]} {
+    set commit "a tree outside git"
+}
+puts $fd "commit $commit on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]"
+close $fd
 set running {}
 foreach path $configs {
     set name [file rootname [file tail $path]]
-    set jobs [expr {[kind $path] eq "analog" ? 2 : max(1, $left / max(1, $others))}]
+    set jobs [expr {[kind $path] eq "analog" ? 2 : $cores}]
     set log build/signoff/$name.log
     set started [clock seconds]
     set channel [open [list | sh -c "signoff run $path -j $jobs >$log 2>&1; echo \$?"] r]

@@ -34,6 +34,8 @@ save @n.xreplica.nsg13_hv_nmos[vds] @n.xreplica.nsg13_hv_nmos[vdss] out
 dc vin 0.8 2.0 0.005
 let tail_margin = @n.xreplica.nsg13_hv_nmos[vds] - @n.xreplica.nsg13_hv_nmos[vdss]
 meas dc low_saturation_v when tail_margin=0 rise=1
+set wr_singlescale
+wrdata margin.txt tail_margin
 
 * gain at each common mode in 10 mV steps, outward from 1.6 V so that each
 * operating point starts from its neighbour's; shell variables carry the
@@ -55,6 +57,7 @@ foreach direction 1 -1
       set floor = "$&floor_db"
       set gain_middle = "$&gain_db"
     end
+    echo "$level $&gain_db" >> gain.txt
     if gain_db < $floor
       set running = 0
     else

@@ -20,6 +20,7 @@ vin src 0 dc 1.6 sin(1.6 0.4 {f0} {start})
 .control
 run
 wrdata cal.txt v(clk) v(rst_n) v(done) v(out) v(vcm) v(vin)
+wrdata code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 echo "f0 = $&f0" > thd.cfg
 echo "t0 = $&t0" >> thd.cfg
 echo "periods = $&periods" >> thd.cfg

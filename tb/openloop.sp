@@ -20,6 +20,8 @@ ac dec 20 1 1G
 let gain = v(out) / (v(xamp.inp) - v(inn))
 let gain_db = db(gain)
 let gain_deg = 180 / pi * cph(gain)
+set wr_singlescale
+wrdata bode.txt gain_db gain_deg
 meas ac dc_gain_db find gain_db at=10
 meas ac phase_10hz find gain_deg at=10
 meas ac ugf_hz when gain_db=0

@@ -1,0 +1,34 @@
+export DESIGN_NAME = cal_sar
+export DESIGN_NICKNAME = cal_sar
+export PLATFORM = ihp-sg13g2
+
+LOGIC_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+LOGIC_PROJECT_DIR := $(abspath $(LOGIC_FLOW_DIR)/..)
+
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(LOGIC_PROJECT_DIR)/rtl/cal_sar.sv
+export SDC_FILE = $(LOGIC_FLOW_DIR)/constraint.sdc
+
+# slow and fast corners, both repaired
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.5
+
+# floorplan
+export DIE_AREA = 0 0 130 130
+export CORE_AREA = 20 20 110 110
+export PLACE_DENSITY = 0.55
+export MAKE_TRACKS = $(LOGIC_FLOW_DIR)/make_tracks.tcl
+
+# the library's fanout limit of 8 binds the clock tree leaves too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export FASTROUTE_TCL = $(LOGIC_FLOW_DIR)/fastroute.tcl
+
+# decap cells placed as fill break the routed checks, so fill is plain
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+export NUM_CORES = 1
