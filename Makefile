@@ -9,6 +9,8 @@ all: netlist cosim
 
 include mk/cosim.mk
 include mk/logic.mk
+include mk/model.mk
+include mk/sweep.mk
 
 xschem/trim_dac.sch: xschem/trim_dac.tcl
 	tclsh $<

@@ -82,7 +82,8 @@ Plan review
      - minor
      - Rated lengths for those devices; range kept; exposure listed in the
        datasheet.
-     - macro bench prints gate_max_v. The datasheet is not built yet.
+     - macro bench prints gate_max_v, and the datasheet lists the
+       exposure at ff.
    * - 8
      - A 15 MHz GBW floor breaks the integration gain and loop gain claims.
      - minor
@@ -138,8 +139,11 @@ Second reading
        Miller amplifier's THD: the modelled HD2 comes out about 32 dB high.
      - serious
      - The model puts gm1 into an out1 node and a nonlinear second stage
-       with Cc and Rz around it, fitted from the DC transfer runs.
-     - Not built yet: the model is pending with this rule.
+       with Cc and Rz around it, fitted from the DC transfer runs. The
+       100 kHz HD2 of the core comes from gm1 moving with the input common
+       mode, so the model carries that term too; without it the model read
+       -94 dBc against the core's -72.7 dBc at tt.
+     - model bench, row model_agreement at every corner in CI.
 
 Review of the first cut
 -----------------------
@@ -244,3 +248,28 @@ Review of the first cut
      - ``make signoff`` starts every configuration at once, the analog ones
        with two threads, and prints each bench's wall time after the logs.
      - The CI run in the README.
+
+Model and calibration records
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A circuit slip that moves the op-amp is followed by the refitted
+       model, so the model's agreement with the transistors cannot catch it.
+     - serious
+     - The model's planted fault (bias_mirror's nbias diode twice as wide,
+       which takes the fitted unity-gain frequency to about 13.3 MHz) is
+       aimed at the project's row model_ugf, which holds the fitted
+       unity-gain frequency at 16 MHz, the floor that the decide window's
+       integration gain needs. The locked 10 MHz row on the core does not
+       catch it.
+     - faults check of signoff/sibling_ota.toml in CI, fault
+       bias_nbias_diode_wide.

@@ -147,3 +147,18 @@ Icarus reported every output unknown
 In the reset test, ``$isunknown`` on a concatenation of the outputs always
 returned 1 under Icarus 13. The benches gather the outputs into one vector
 first and test that.
+
+Model stuck after a saturated decide window
+-------------------------------------------
+
+The calibration sweep through the model kept code 47 for every offset from
+-15.0 to -9.4 mV at tt, up to 10 codes from the nearest. At such offsets the
+first decide window drives the output into the rail. The model's output branch
+(rb and cb, about 5 kOhm and 42 pF, which stand for the sink's gate coupling
+through its bias filter) and its output current limit of about 70 uA hold that
+excursion into the next window, so the second decision is wrong. Setting cb to
+0 cured one such case at ff but moved others. The transistors, run through the
+calibrate bench with an offset source in series with S_cp, kept code 53 at
+-12 mV, the nearest, and code 55 at -14 mV, one code below the nearest with
+0.55 mV left, so the stick belongs to the model. It is not mended yet and the
+sweep stands in the pending list.

@@ -7,48 +7,143 @@ command, the commit and the netlists that it ran.
 Offset before and after trim
 ----------------------------
 
-``make cal-mc SEEDS=20 CORNER=tt`` at commit b1e663e on 2026-12-25, on the
-schematic; its output files span 4.3 min wall (CPU time was not recorded).
-The earlier record, at commit e782fe2, ran the latch's preamplifier at about
-2 uA instead of 10 uA (see Design failures) and is replaced by this one.
-Each seed is one mismatch sample of the whole macro: start-up calibration
-in ngspice with cal_sar in d_cosim. Before is the offset at mid-scale, after is the offset at the kept
-code, both read by the calibrate bench.
+``make cal-mc SEEDS=20 CORNER=tt`` at commit e88f719 on 2026-12-25, with
+ota_core extracted (capacitance) and the other cells from their schematics;
+12.5 min wall on eight threads, shared with other runs. The uncommitted
+changes of that tree did not touch the calibrate bench or its cells. Each seed
+is one mismatch sample of the whole macro: start-up calibration in ngspice
+with cal_sar in d_cosim. Before is the offset at mid-scale, after is the offset
+at the kept code, both read by the calibrate bench. The table is
+doc/records/cal_mc_tt.txt, which the datasheet plots.
 
 .. code-block:: text
 
    run                       before_mv   after_mv   cycles
-   tt_sample_1                   0.770      0.125       63
-   tt_sample_2                   1.642     -0.154       63
-   tt_sample_3                  -1.389      0.226       63
-   tt_sample_4                   1.326      0.123       63
-   tt_sample_5                  -0.290      0.332       63
-   tt_sample_6                   0.047      0.047       63
-   tt_sample_7                  -0.508      0.089       63
-   tt_sample_8                  -0.833     -0.241       63
-   tt_sample_9                   0.541     -0.035       63
-   tt_sample_10                  0.089      0.089       63
-   tt_sample_11                  0.309     -0.295       63
-   tt_sample_12                  1.612     -0.146       63
-   tt_sample_13                 -0.039     -0.039       63
-   tt_sample_14                 -0.136     -0.136       63
-   tt_sample_15                  1.703     -0.153       63
-   tt_sample_16                  0.202      0.202       63
-   tt_sample_17                 -0.729     -0.184       63
-   tt_sample_18                 -0.547      0.003       63
-   tt_sample_19                  1.174     -0.012       63
-   tt_sample_20                  0.429     -0.230       63
+   tt_sample_1                   0.708      0.085       63
+   tt_sample_2                   0.805      0.175       63
+   tt_sample_3                   1.757      0.117       63
+   tt_sample_4                   0.306     -0.292       63
+   tt_sample_5                   1.875     -0.022       63
+   tt_sample_6                  -1.660     -0.042       63
+   tt_sample_7                  -0.099     -0.099       63
+   tt_sample_8                  -1.260     -0.061       63
+   tt_sample_9                  -1.008      0.170       63
+   tt_sample_10                 -0.134     -0.134       63
+   tt_sample_11                  1.537     -0.163       63
+   tt_sample_12                 -0.352      0.189       63
+   tt_sample_13                  0.792      0.229       63
+   tt_sample_14                  0.804      0.257       63
+   tt_sample_15                  0.775      0.090       63
+   tt_sample_16                 -0.015     -0.016       63
+   tt_sample_17                 -0.025     -0.025       63
+   tt_sample_18                  0.674      0.055       63
+   tt_sample_19                 -0.036     -0.036       63
+   tt_sample_20                  0.044      0.044       63
 
-Every seed met the trimmed-offset limit of 0.6 mV, with a worst of 0.33 mV
-(seed 5). The spread before trim was 0.89 mV (sigma of 20 seeds). Seeds 6,
-10, 13, 14 and 16 kept mid-scale. Seed 5 sits at -0.290 mV before trim, 0.02 mV
-from half of its own step (0.62 mV between the two codes), so a decision
-error of 0.02 mV picks either code: at e782fe2 it kept mid-scale
-(-0.290 mV), here it took the next code (0.332 mV). The other 19 seeds kept the same codes as at
-e782fe2, with the same offsets to the printed digit. Seed 20 moved by 0.66 mV
-across the mid-scale carry, 0.09 mV more than the nominal step. A rough
-estimate of the unit current mismatch at that transition gives a sigma near
-0.06 mV, so this is a spread of about 1.5 sigma, not a fault.
+Every seed met the trimmed-offset limit of 0.6 mV, with a worst of 0.29 mV
+(seed 4, which sits at 0.306 mV before trim, at half its step, and took the
+code below). The spread before trim was 0.93 mV (sigma of 20 seeds). Seeds 7,
+10, 16, 17, 19 and 20 kept mid-scale. The seeds draw other values than on the
+schematic, because the extracted netlist lists its devices in another order,
+so the table is not comparable seed by seed with the earlier record.
+
+The earlier record, at commit b1e663e on the schematic, gave a worst of
+0.33 mV and a spread of 0.89 mV over 20 seeds.
+
+Calibration through the model
+-----------------------------
+
+``signoff sim tb/calsweep/sweep.toml sweep --corner tt`` (the command of
+``make cal-sweep CORNER=tt``) on 2026-12-25, on the tree that became the
+commit after e88f719. The op-amp is model/ota_model.va, fitted at tt by
+tools/model_fit.tcl from the extracted ota_core and the schematic leaf cells;
+the latch, switches and DAC are behavioural, cal_sar runs in d_cosim and the
+kit's buffers as transistors. The step at the carry is 0.576 mV. The run took
+37 min wall and 69 CPU-min for 301 offsets on two threads.
+
+.. code-block:: text
+
+   points 301, nearest code kept at 232, missed at 69
+   widest miss 0.49 steps from a tie at offset -13.200 mV, code 47 against 54
+   worst code error 35 at offset -11.000 mV, code 15 against 50
+
+From -15.0 to -9.4 mV (57 offsets) the search kept code 47, up to 10 codes
+from the nearest (5.9 mV left at -15 mV). Three of these offsets (-11.9, -11.0
+and -10.3 mV) ran while their processes were stopped and resumed by hand, which
+disturbed d_cosim, and read codes 31, 15 and 31; each rerun alone kept code 47
+like its neighbours, so the worst code error above is that disturbance and not
+the loop. From -9.3 to +15 mV, 12 offsets missed by one code, nine of them
+within 0.05 step of a tie and the widest 0.21 step away (+9.2 mV), with at
+most 0.41 mV left. The cause of the stick is the model's large-signal
+recovery (see Design failures). The transistors, run through the calibrate
+bench at tt with an offset source in series with S_cp, kept code 53 at -12 mV
+and code 55 at -14 mV. The sweep was not run at ss or ff.
+
+The rounding cases of CI place the offset at 0.3 and 0.7 steps above code 31
+through the same loop. Run alone on the extracted core's fit they kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step at the carry
+     - kept at k + 0.3
+     - kept at k + 0.7
+   * - tt
+     - 0.576 mV
+     - 31 (-0.172 mV left)
+     - 32 (+0.172 mV left)
+   * - ss
+     - 0.546 mV
+     - 31 (-0.163 mV left)
+     - 32 (+0.163 mV left)
+   * - ff
+     - 0.622 mV
+     - 31 (-0.186 mV left)
+     - 32 (+0.186 mV left)
+
+Model against the transistors
+-----------------------------
+
+The model bench run alone at each corner, fitted from the extracted core,
+before CI ran it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fitted UGF
+     - core UGF
+     - THD difference
+     - model SFDR
+     - CPU time, transistors over model
+   * - tt
+     - 21.31 MHz
+     - 20.96 MHz
+     - 3.19 dB
+     - 75.9 dB
+     - 7.0
+   * - ss
+     - 20.82 MHz
+     - 20.50 MHz
+     - 3.53 dB
+     - 75.3 dB
+     - 6.8
+   * - ff
+     - 21.36 MHz
+     - 20.98 MHz
+     - 2.83 dB
+     - 76.5 dB
+     - 6.9
+
+The model reads about 3 dB less distortion than the core (-75.9 against
+-72.7 dBc at tt), within the 4 dB of row model_agreement but close to it. The
+core's HD2 at 100 kHz comes from gm1 moving with the input common mode; the
+fit reads that slope from gm1 at 1.2, 1.6 and 2.0 V (about 0.08 per volt),
+and a slope of 0.12 per volt set by hand matched tt exactly, so the fit
+understates it. The model bench keeps the kit's switches, divider, latch and
+bias mirror around the model, which is why it runs only about seven times
+faster than the transistors.
 
 Crossings
 ---------
@@ -110,7 +205,11 @@ runs at 3.0 V and -20 C, the conditions of its rows, so at a crossing it
 moves only the transistors and passives. The 41 runs took 599 s on five
 threads. The five inputrange runs first failed in the script's reading of
 their summary line, which carries the row's conditions, and were rerun alone
-after that fix (408 s). No row was missed. The worst figure of each row:
+after that fix (408 s). ``make crossings`` ran again whole at commit e88f719
+(the tree held uncommitted changes outside the benches' cells and decks),
+41 runs in 555 s with none failed, and printed the same figures. Its output is
+doc/records/crossings.txt, which the datasheet reads. No row was missed. The
+worst figure of each row:
 
 .. list-table::
    :header-rows: 1

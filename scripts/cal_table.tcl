@@ -9,6 +9,18 @@ if {[llength $runs] == 0} {
     exit 1
 }
 
+# the netlist that ran: ota_core extracted when its cell holds capacitors
+set netlist "every cell from its schematic"
+set fd [open [file join [lindex $runs 0] cells.spice]]
+set cells [read $fd]
+close $fd
+set start [string first "\n.subckt ota_core " $cells]
+set core [string range $cells $start [string first "\n.ends" $cells [expr {$start + 1}]]]
+if {$start >= 0 && [regexp -line {^[cC]\S* } $core]} {
+    set netlist "ota_core extracted (capacitance), the other cells from their schematics"
+}
+puts "netlist: $netlist"
+
 set failed 0
 puts [format "%-24s %10s %10s %8s" run before_mv after_mv cycles]
 foreach run $runs {

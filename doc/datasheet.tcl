@@ -1,0 +1,424 @@
+#!/usr/bin/env tclsh
+# usage: datasheet.tcl RUN OUT
+# writes OUT/datasheet.md and its plots from the signoff run in RUN
+# (build/signoff/sibling_ota) and the records in doc/records; gnuplot draws
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tools measure.tcl]
+
+if {[llength $argv] != 2} {
+    puts stderr "usage: datasheet.tcl RUN OUT"
+    exit 2
+}
+lassign $argv run out
+set spec [file join $run spec]
+file mkdir $out [file join $root build datasheet]
+set work [file join $root build datasheet]
+
+proc fail {message} {
+    puts stderr "datasheet: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc emit {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# figures that a run printed as "name = value"
+proc figures {folder} {
+    set result [dict create]
+    foreach log [glob -nocomplain -directory $folder run.log post.log] {
+        foreach line [split [slurp $log] \n] {
+            # echo lines, and measure lines with their place after the value
+            if {[regexp {^(\w+)\s+=\s+(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)(?:\s+(?:at|from|with)=.*)?\s*$} \
+                    $line -> name value]} {
+                dict set result $name $value
+            }
+        }
+    }
+    return $result
+}
+
+proc figure {folder name} {
+    set values [figures $folder]
+    if {![dict exists $values $name]} {
+        fail "$folder printed no $name"
+    }
+    return [dict get $values $name]
+}
+
+proc gnuplot {name script} {
+    global work
+    set path [file join $work $name.gp]
+    emit $path $script
+    if {[catch {exec gnuplot $path 2>@1} message]} {
+        fail "gnuplot $name: $message"
+    }
+}
+
+# one line of values.csv, whose fields may be quoted
+proc csv_fields {line} {
+    set fields {}
+    while {[regexp {^("(?:[^"]|"")*"|[^,]*)(,|$)(.*)$} $line -> field comma line]} {
+        if {[string index $field 0] eq "\""} {
+            set field [string map {{""} {"}} [string range $field 1 end-1]]
+        }
+        lappend fields $field
+        if {$comma eq ""} {
+            break
+        }
+    }
+    return $fields
+}
+
+# rows: limits from the configuration and its includes
+proc rows {path} {
+    global root
+    set rows {}
+    set table ""
+    set keys {}
+    foreach line [concat [split [slurp [file join $root $path]] \n] {{[[end]]}}] {
+        set line [string trim $line]
+        if {[regexp {^\[\[?([\w.]+)\]\]?$} $line -> next]} {
+            if {$table eq "spec" && [dict exists $keys name]} {
+                lappend rows [dict get $keys name] $keys
+            }
+            set table $next
+            set keys {}
+        } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
+            set value [string trim $value]
+            if {$table eq "" && $key eq "include"} {
+                lappend rows {*}[rows [string trim $value \"]]
+            }
+            if {[string index $value 0] eq "\""} {
+                set value [string range $value 1 end-1]
+            }
+            dict set keys $key $value
+        }
+    }
+    return $rows
+}
+
+# netlist that each bench ran; ota_core is the listed cell with its layout
+proc netlist_of {bench} {
+    switch -- $bench {
+        rules {return "drawn core (GDS)"}
+        model_fit - model - rounding {return "model, fitted from the extracted core"}
+        logic {return "RTL in Icarus"}
+        flow {return "routed logic"}
+        default {return "extracted core"}
+    }
+}
+
+set commit unknown
+set stamp [file join [file dirname $run] commit.txt]
+if {[file readable $stamp]} {
+    set commit [string trim [slurp $stamp]]
+}
+set config signoff/sibling_ota.toml
+set limits [rows $config]
+
+# results, from the run's values
+set values {}
+set lines [split [string trim [slurp [file join $spec values.csv]]] \n]
+if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+    fail "values.csv: unexpected header [lindex $lines 0]"
+}
+foreach line [lrange $lines 1 end] {
+    set fields [csv_fields $line]
+    if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+        fail "values.csv: unparsed line $line"
+    }
+    lassign $fields row where value
+    dict lappend values $row [list $where $value]
+}
+
+set table "| row | limit | worst | at | typical (tt) | least | greatest | netlist |\n"
+append table "| --- | --- | --- | --- | --- | --- | --- | --- |\n"
+foreach {name keys} $limits {
+    set limit {}
+    if {[dict exists $keys min]} {lappend limit ">= [dict get $keys min]"}
+    if {[dict exists $keys max]} {lappend limit "<= [dict get $keys max]"}
+    set unit [expr {[dict exists $keys unit] ? [dict get $keys unit] : ""}]
+    set about [expr {[dict exists $keys about] ? [dict get $keys about] : $name}]
+    if {[dict exists $keys stretch] && [dict get $keys stretch] eq "true" && ![string match *stretch* $about]} {
+        append about " (stretch)"
+    }
+    if {$limit eq ""} {
+        set limit none
+        set unit ""
+    }
+    regexp {^(\w+)\.} [dict get $keys figure] -> bench
+    if {![dict exists $values $name]} {
+        append table "| $about | [join $limit { and }] $unit | not measured | | | | | [netlist_of $bench] |\n"
+        continue
+    }
+
+    # worst is the value nearest its limit
+    set runs [dict get $values $name]
+    set numbers [lmap entry $runs {lindex $entry 1}]
+    set least [tcl::mathfunc::min {*}$numbers]
+    set greatest [tcl::mathfunc::max {*}$numbers]
+    set worst [lindex $runs 0]
+    foreach entry $runs {
+        set v [lindex $entry 1]
+        if {[dict exists $keys min] && ![dict exists $keys max]} {
+            if {$v < [lindex $worst 1]} {set worst $entry}
+        } elseif {[dict exists $keys max] && ![dict exists $keys min]} {
+            if {$v > [lindex $worst 1]} {set worst $entry}
+        } elseif {[dict exists $keys min]} {
+            set middle [expr {([dict get $keys min] + [dict get $keys max]) / 2.0}]
+            if {abs($v - $middle) > abs([lindex $worst 1] - $middle)} {set worst $entry}
+        }
+    }
+    set typical [lmap entry $runs {
+        expr {[string match tt* [lindex $entry 0]] ? [format %.4g [lindex $entry 1]] : [continue]}
+    }]
+    set typical [lsort -unique -real $typical]
+    if {[llength $typical] > 1} {
+        set typical "[lindex $typical 0] to [lindex $typical end]"
+    }
+    append table [format "| %s | %s %s | %.4g | %s | %s | %.4g | %.4g | %s |\n" \
+        $about [join $limit { and }] $unit [lindex $worst 1] [lindex $worst 0] \
+        $typical $least $greatest [netlist_of $bench]]
+}
+
+# open-loop gain and phase at three corners
+set plots {}
+set colour 0
+foreach corner {tt ss ff} {
+    incr colour
+    set path [file join $spec openloop $corner bode.txt]
+    if {![file readable $path]} {
+        fail "$path is missing"
+    }
+    lappend plots "'$path' using 1:2 with lines linecolor $colour title 'gain, $corner'"
+    lappend phases "'$path' using 1:3 axes x1y2 with lines linecolor $colour dashtype 2 title 'phase, $corner'"
+}
+gnuplot bode "set terminal pngcairo size 720,420 font ',10'
+set output '[file join $out datasheet_bode.png]'
+set logscale x
+set format x '10^{%L}'
+set xrange \[10:1e9\]
+set xlabel 'frequency (Hz)'
+set ylabel 'open-loop gain (dB)'
+set y2label 'phase (deg)'
+set y2range \[-270:0\]
+set y2tics 45
+set ytics nomirror
+set grid
+set key bottom left
+plot [join [concat $plots $phases] {, }]
+"
+
+# output spectrum at tt, from the THD bench's coherent record
+set thd [file join $spec thd tt]
+set settings [measure::read_settings [file join $thd thd.cfg] {f0 t0 periods points}]
+dict with settings {}
+set periods [expr {int(round($periods))}]
+set record [measure::read_wrdata [file join $thd thd.txt] out]
+set samples [measure::resample [dict get $record time] [dict get $record out] \
+    $t0 $f0 $periods [expr {int(round($points))}]]
+set amplitudes [measure::amplitudes $samples]
+set carrier [lindex $amplitudes $periods]
+set data ""
+for {set k 1} {$k <= 20 * $periods} {incr k} {
+    set level [expr {20.0 * log10(max([lindex $amplitudes $k], 1e-12) / $carrier)}]
+    append data "[expr {$k * $f0 / $periods}] $level\n"
+}
+emit [file join $work spectrum.txt] $data
+gnuplot spectrum "set terminal pngcairo size 720,360 font ',10'
+set output '[file join $out datasheet_spectrum.png]'
+set xlabel 'frequency (MHz)'
+set ylabel 'level (dBc)'
+set yrange \[-160:10\]
+set grid
+unset key
+plot '[file join $work spectrum.txt]' using (\$1/1e6):(-160):(0):(\$2 + 160) with vectors nohead linewidth 2
+"
+
+# calibration at tt: output and code over the start-up
+set macro [file join $spec macro tt]
+set cal [measure::read_wrdata [file join $macro cal.txt] {clk rst_n done out vcm vin}]
+set code [measure::read_wrdata [file join $macro code.txt] {c0 c1 c2 c3 c4 c5}]
+# code bits at dvdd of tt, 1.2 V
+set data ""
+set times [dict get $code time]
+set last -1
+for {set i 0} {$i < [llength $times]} {incr i} {
+    set t [lindex $times $i]
+    if {$t > 10e-6} break
+    if {$t - $last < 10e-9} continue
+    set last $t
+    set value 0
+    foreach bit {0 1 2 3 4 5} {
+        if {[lindex [dict get $code c$bit] $i] > 0.6} {
+            incr value [expr {1 << $bit}]
+        }
+    }
+    set level [measure::value_at [dict get $cal time] [dict get $cal out] $t]
+    append data "[expr {$t * 1e6}] $level $value\n"
+}
+emit [file join $work start.txt] $data
+gnuplot start "set terminal pngcairo size 720,380 font ',10'
+set output '[file join $out datasheet_calibration.png]'
+set xlabel 'time (us)'
+set ylabel 'out (V)'
+set y2label 'code'
+set y2range \[0:64\]
+set y2tics 8
+set ytics nomirror
+set grid
+set key top right
+plot '[file join $work start.txt]' using 1:2 with lines title 'out', \
+     '' using 1:3 axes x1y2 with steps title 'code'
+"
+
+# offset before and after trim, from the cal-mc record
+set record [file join $root doc records cal_mc_tt.txt]
+set data ""
+set seeds 0
+foreach line [split [slurp $record] \n] {
+    if {[regexp {^tt_sample_(\d+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(\d+)$} $line -> seed before after]} {
+        append data "$seed $before $after\n"
+        incr seeds
+    }
+}
+if {$seeds == 0} {
+    fail "$record holds no samples"
+}
+set mc_source [string trim [lindex [split [slurp $record] \n] 0] "# "]
+emit [file join $work offset.txt] $data
+gnuplot offset "set terminal pngcairo size 720,340 font ',10'
+set output '[file join $out datasheet_offset.png]'
+set xlabel 'mismatch seed'
+set ylabel 'input offset (mV)'
+set style data histograms
+set style fill solid 0.8
+set boxwidth 0.8 relative
+set grid ytics
+set key top right
+plot '[file join $work offset.txt]' using 2:xtic(1) title 'before trim', '' using 3 title 'after trim'
+"
+
+# input range at ss, 3.0 V and -20 C
+set range [lindex [glob -nocomplain -type d [file join $spec inputrange ss*]] 0]
+if {$range eq ""} {
+    fail "no inputrange run at ss under $spec"
+}
+set low [figure $range icm_low_v]
+set high [figure $range icm_high_v]
+foreach name {gain.txt margin.txt} {
+    if {![file readable [file join $range $name]]} {
+        fail "[file join $range $name] is missing"
+    }
+}
+gnuplot range "set terminal pngcairo size 720,340 font ',10'
+set output '[file join $out datasheet_range.png]'
+set xlabel 'input common mode (V)'
+set ylabel 'open-loop gain (dB)'
+set y2label 'tail VDS less VDsat (V)'
+set ytics nomirror
+set y2tics
+set grid
+set arrow from $low, graph 0 to $low, graph 1 nohead dashtype 2
+set arrow from $high, graph 0 to $high, graph 1 nohead dashtype 2
+set key bottom center
+plot '[file join $range gain.txt]' using 1:2 with points pointtype 7 pointsize 0.4 title 'gain', \
+     '[file join $range margin.txt]' using 1:2 axes x1y2 with lines title 'tail margin'
+"
+
+# first stage's sizing and the crossings, from the records
+set device [slurp [file join $root doc records device.txt]]
+set sizing ""
+foreach corner {tt ss ff} {
+    if {![regexp -line "^$corner +operating_point +ok +(.*)$" $device -> words]} {
+        fail "doc/records/device.txt holds no operating point at $corner"
+    }
+    foreach word $words {
+        lassign [split $word =] name value
+        set op($corner,$name) $value
+    }
+}
+set steps {
+    {gm1 gm1_ms mS "from the unity-gain frequency into the load"}
+    {"pair current" id1_ua uA "half the tail"}
+    {"gm/ID" gm_id1 S/A "from gm1 and the current"}
+    {"pair gds" gds1_us uS "with L for gain"}
+    {"mirror gds" gds4_us uS ""}
+    {"A1 = gm1/(gds2 + gds4)" a1_hand_db dB "hand"}
+    {"A1 hand over simulated" a1_ratio "" "simulated at 10 Hz"}
+}
+append sizing "| step | unit | tt | ss | ff | note |\n| --- | --- | --- | --- | --- | --- |\n"
+foreach step $steps {
+    lassign $step label name unit note
+    append sizing "| $label | $unit | $op(tt,$name) | $op(ss,$name) | $op(ff,$name) | $note |\n"
+}
+set device_source [string trim [lindex [split $device \n] 0] "# "]
+
+set crossings [slurp [file join $root doc records crossings.txt]]
+set crossing_source [string trim [lindex [split $crossings \n] 0] "# "]
+set columns {
+    dc_gain_db "DC gain (dB)" ugf_mhz "UGF (MHz)" pm_deg "PM (deg)" noise_nv "noise (nV/rtHz)"
+    thd_dbc "THD (dBc)" trim_range_mv "trim range (mV)" icm_low_v "ICM low (V)" icm_high_v "ICM high (V)"
+    offset_mv "latch offset (mV)" delay_ns "shifter delay (ns)"
+}
+set crossing_verdict "every row was met"
+set names {}
+foreach line [split $crossings \n] {
+    if {[regexp {^(\w+)\s+(\w+)\s+(ok|missed|FAILED)\s+(.*)$} $line -> corner bench verdict words]} {
+        if {$verdict ne "ok"} {
+            set crossing_verdict "not every run met its rows (marked *)"
+        }
+        if {$corner ni $names} {
+            lappend names $corner
+        }
+        foreach word $words {
+            lassign [split $word =] name value
+            if {[dict exists $columns $name]} {
+                set cross($corner,$name) "$value[expr {$verdict eq "ok" ? "" : " *"}]"
+            }
+        }
+    }
+}
+set crossing_table "| crossing |"
+set rule "| --- |"
+foreach {name label} $columns {
+    append crossing_table " $label |"
+    append rule " --- |"
+}
+append crossing_table "\n$rule\n"
+foreach corner $names {
+    append crossing_table "| $corner |"
+    foreach {name label} $columns {
+        append crossing_table " [expr {[info exists cross($corner,$name)] ? $cross($corner,$name) : ""}] |"
+    }
+    append crossing_table "\n"
+}
+
+# core area and the gate exposure at ff
+set area unknown
+if {[file readable [file join $root build signoff ota_core report.json]]} {
+    regexp {"ota_core.area_um2": ([0-9.]+)} [slurp [file join $root build signoff ota_core report.json]] -> area
+    set area [format %.0f $area]
+}
+set gate [format %.2f [figure [file join $spec macro ff] gate_max_v]]
+
+set template [slurp [file join $root doc datasheet.in.md]]
+set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
+    @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
+    @MC_SOURCE@ $mc_source @AREA@ $area @GATE@ $gate @LOW@ $low @HIGH@ $high] $template]
+emit [file join $out datasheet.md] $text
+puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

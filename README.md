@@ -73,22 +73,32 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 
 | command | what it does |
 | --- | --- |
-| `make sim CORNER=tt` | builds the netlists and the logic, then runs the whole macro: start-up calibration, then a 1.6 Vpp, 100 kHz sine |
+| `make sim CORNER=tt` | builds the netlists, the logic and the drawn core, then runs the whole macro: start-up calibration, then a 1.6 Vpp, 100 kHz sine; shows each decision and the sine's progress, and ends with the kept code, the offset before and after trim, THD, amplitude and power |
 | `make sim CORNER=ss VDD=3.0 TEMP=-20` | the same at another corner and conditions |
-| `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER` |
-| `make test` | unit tests of the measurement code, then `signoff run` on every configuration in `signoff/` |
+| `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER`, recorded in `doc/records` |
+| `make layout` | draws ota_core with Magic into `build/layout` |
+| `make pex` | extracts ota_core and prints its open-loop gain, unity-gain frequency and phase margin at tt beside the schematic's |
+| `make rules` | prints LU.b and the space beside wide metal, measured on the drawn core |
+| `make crossings` | the block benches at the crossings of `tb/crossings.toml`, recorded in `doc/records` |
+| `make records` | operating point and noise shares on the schematic at three corners, recorded in `doc/records` |
+| `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
+| `make flow` | the calibration logic through Yosys and the OpenROAD flow at the slow and fast corners |
+| `make datasheet` | `doc/datasheet.md` and its plots, from the last `make signoff` and the records |
+| `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
 
 On a fresh machine `make sim CORNER=tt` runs the main job and `make test`
 passes the tests, each building what it needs from source. `.ci/run` installs
-the Debian packages that these use and calls `make test`.
+the Debian packages that these use, calls `make test` and then builds the
+datasheet.
 
 The project needs the machine's tools: ngspice 45 with d_cosim, xschem,
-Verilator, tclsh, and the sign-off command `signoff`, with the ihp-sg13g2 kit
-under `$PDK_ROOT`. `signoff` judges every row against the specification's
-limits and ends with its verdict. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`.
+Verilator, Magic, netgen, KLayout's Python module (`$PYTHON_EXE`), Icarus
+Verilog, Yosys, OpenROAD with its flow under `$FLOW_HOME`, OpenVAF, tclsh,
+gnuplot, and the sign-off command `signoff`, with the ihp-sg13g2 kit under
+`$PDK_ROOT`. `signoff` judges every row against the specification's limits and
+ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Contents
 
@@ -96,9 +106,12 @@ off. SIGNOFF OPEN means that everything that failed stands in
 | --- | --- |
 | `xschem/` | leaf cells; `trim_dac.sch` is typed out by `trim_dac.tcl` |
 | `spice/` | hand-written `ota_core`, `sibling_ota` and the co-simulation cell `cal_sar_io` |
+| `layout/` | the Magic script that draws ota_core (`ota_core.tcl`) and its parts: the stages, the trim DAC and the netlist reader |
 | `rtl/` | `cal_sar` and its d_cosim wrapper |
-| `tb/` | ngspice benches, one per bench of the plan, and a latch bench; `ota_fixture.spice` and `macro_fixture.spice` hold what the op-amp and whole-macro benches share |
-| `tools/` | measurement code run after the benches (coherent DFT and THD, cycle count, offset) |
-| `tests/` | tests of the measurement code; `tests/cases/` holds the decks that they run |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review coverage, design failures and the records of long runs |
+| `tb/` | ngspice benches; `tb/logic` holds the Icarus benches; `tb/crossings.toml` and `tb/records.toml` are the configurations of runs kept out of CI |
+| `flow/` | the OpenROAD flow's configuration, constraints and driving script |
+| `tools/` | measurement code run by the benches (coherent DFT and THD, cycle count, offset, layout rules) |
+| `scripts/` | the make targets' drivers |
+| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs and the planted faults |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `doc/` | datasheet, design review coverage, design failures, records of long runs (`doc/records` holds those that the datasheet reads) |
