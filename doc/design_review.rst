@@ -195,11 +195,15 @@ Review of the first cut
        because the running clock keeps the time step short through the
        whole sine.
      - minor
-     - The sine settles for one period before the two measured ones, not
-       four; the bench prints settle_drift_mv, the change of the output
-       from the first measured period to the second.
+     - The sine settles for one period before the record, not four, and
+       the coherent record holds two periods of 4096 points, not four
+       (the thd bench keeps four). The bench prints settle_drift_mv, the
+       change of the output from the first recorded period to the second.
+       The calibrate bench stops at 9 us, 1.7 us after the code is fixed.
      - Row macro_settling holds the drift to 0.08 mV at every corner in
-       CI; at tt it read 0.0034 mV with THD unchanged at -73.3 dBc.
+       CI. At tt on the extracted core the drift read 0.0034 mV, and THD
+       -72.69 dBc, power 1.730 mW and amplitude 1.5957 Vpp were the same
+       with two recorded periods as with four.
    * - 18
      - The noise row in the README was read as the op-amp's noise, but it
        is referred to the column source and holds the 10 kOhm source and

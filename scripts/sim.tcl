@@ -24,10 +24,10 @@ fileevent $channel readable {
 }
 
 # the macro bench: 100 ns clock, reset released at 1 us, done 63 clocks
-# later, and the sine from 10 us for five periods
+# later, and the sine from 10 us for three periods
 set clock 100e-9
 set done_time 7.3e-6
-set sine_stop 60e-6
+set sine_stop 40e-6
 set started [clock seconds]
 set shown 0
 set bit 5

@@ -2,7 +2,7 @@ calibrate: start-up calibration of the whole macro, one mismatch sample a run
 .include $ROOT/spice/ota_core.spice
 .include $ROOT/spice/cal_sar_io.spice
 .include $ROOT/spice/sibling_ota.spice
-.param release=1u stop=10u
+.param release=1u stop=9u
 .csparam stop={stop}
 .csparam logic={dvdd}
 

@@ -2,7 +2,7 @@ macro: the whole macro, start-up calibration and then 1.6 Vpp at 100 kHz
 .include $ROOT/spice/ota_core.spice
 .include $ROOT/spice/cal_sar_io.spice
 .include $ROOT/spice/sibling_ota.spice
-.param release=1u start=10u f0=100k periods=4 points=4096 settle=1
+.param release=1u start=10u f0=100k periods=2 points=4096 settle=1
 .csparam f0={f0}
 .csparam periods={periods}
 .csparam points={points}

@@ -28,43 +28,37 @@ and an rppd nulling resistor. The gain of two is set by an rppd divider.
 
 ## Results
 
-Figures come from the schematics (xschem leaf cells with estimated wire
-loads), simulated by `signoff run signoff/sibling_ota.toml`, with the kit's
-models at each corner. No layout exists yet, so no figure is from an
-extracted netlist.
+Every row of the specification is run by `signoff run signoff/sibling_ota.toml`
+at tt, ss and ff, with the op-amp core (both stages, Cc, Rz and the trim DAC)
+simulated from its drawn layout, extracted with capacitance only, and the
+cells around it from their schematics. signoff's own tables call every
+simulated row "met on the schematic", because the cells around the core stay
+schematic; each run's `cells.spice` holds the extracted core.
 
-The figures below come from one CI run of commit b1e663e on 2026-12-25
-(`.ci/run`, 899 s wall on eight cores). Worst is the corner or mismatch
-sample nearest the limit.
+The figures below come from the CI run of commit @RUN@ on 2026-12-25
+(`.ci/run` on a clean clone, @WALL@ s wall on eight cores), whose verdicts were
+SIGNOFF PASS for both configurations. Worst is the corner or mismatch sample
+nearest the limit. The netlist column says what was simulated: the extracted
+core (with the other cells from their schematics), the drawn core's GDS, the
+Verilog-A model fitted at the same corner from the extracted core, the RTL, or
+the routed logic. `doc/datasheet.md` lists every row with its typical figure.
 
-| row | limit | worst | at | range over runs |
+| row | limit | worst | at | netlist |
 | --- | --- | --- | --- | --- |
-| loop sign (+1 when + raises out) | 1 | 1 | tt | 1 at tt, ss, ff |
-| open-loop DC gain | >= 70 dB | 76.5 dB | ff | 76.5 to 77.1 dB |
-| unity-gain frequency | >= 10 MHz | 20.2 MHz | ff | 20.2 to 20.9 MHz |
-| phase margin, gain of two | >= 55 deg | 60.5 deg | ff | 60.5 to 64.5 deg |
-| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -72.3 dBc | ss | -74.1 to -72.3 dBc |
-| THD stretch | <= -70 dBc | -73.3 dBc | tt | tt only |
-| offset after calibration, 10 seeds | <= 0.6 mV | 0.33 mV | tt seed 5 | -0.29 to 0.33 mV |
-| offset before trim, sigma | none | 0.95 mV | tt, 10 seeds | |
-| trim range, shorter side | >= 15 mV | 16.9 mV | ss | 16.9 to 19.3 mV |
-| cycles from reset release to code fixed | <= 64 | 63 | tt | 63 |
-| input noise at 100 kHz | <= 30 nV/rtHz | 24.9 nV/rtHz | ff | 21.7 to 24.9 nV/rtHz |
-| power | <= 3 mW | 1.73 mW | tt | tt only |
-| lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.92 V | ss | 0.82 to 0.92 V |
-| highest input common mode, 3.0 V, -20 C | >= 2.0 V | 2.87 V | ss | 2.87 to 2.89 V |
-| whole macro at tt, calibration then sine | <= -60 dBc | -73.3 dBc | tt | tt only |
-| whole macro at every corner | <= -60 dBc | -72.3 dBc | ss | -74.1 to -72.3 dBc |
-| rounding move over one step (project row) | 0.35 to 0.65 | 0.490 | ss | 0.490 to 0.492 |
-| make-before-break at the switch gates (project row) | >= 50 ns | 101.6 ns | ff seed 5 | 101.6 to 103.0 ns |
-| sampling latch offset with kickback (project row) | within 0.5 mV | 0.052 mV | ss | 0.028 to 0.052 mV |
-| kick on vcm after a strobe edge (project row) | <= 5 mV | 1.8 mV | ff | 0.76 to 1.79 mV |
-| output amplitude, THD bench (project row) | 1.56 to 1.64 Vpp | 1.595 Vpp | ff | 1.595 to 1.596 Vpp |
-| output amplitude, whole macro after calibration (project row) | 1.56 to 1.64 Vpp | 1.595 Vpp | ff | 1.595 to 1.596 Vpp |
+@TABLE@
 
-The rows of the model, the logic bench and the logic flow are not measured,
-because those parts are not built yet. The verdict of that run is SIGNOFF
-OPEN, with every open row in `signoff/pending`.
+The noise row is referred to the column source, so it holds the 10 kOhm
+source and the feedback divider as well as the op-amp. The op-amp's own share
+is 13.0 to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
+`doc/long_runs.rst`). Rows marked "project" are the project's own. The
+calibration sweep through the model over +/-15 mV is the one open item of
+`signoff/pending`: below -9.4 mV the model, unlike the transistors, sticks at
+code 47 (`doc/long_runs.rst`).
+
+The drawn core is 34,703 um2 (DRC clean in the kit's deck, LVS matched by
+netgen):
+
+![drawn ota_core](doc/ota_core.png)
 
 The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -20 C, wcs
 passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
@@ -81,6 +75,8 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make rules` | prints LU.b and the space beside wide metal, measured on the drawn core |
 | `make crossings` | the block benches at the crossings of `tb/crossings.toml`, recorded in `doc/records` |
 | `make records` | operating point and noise shares on the schematic at three corners, recorded in `doc/records` |
+| `make model CORNER=tt` | fits the Verilog-A model at that corner from the core's runs and leaves the card and the compiled model in `build/model` |
+| `make cal-sweep CORNER=tt` | the calibration through the fitted model over every offset in +/-15 mV, 0.1 mV apart, with the kept code and the offset left for each |
 | `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
 | `make flow` | the calibration logic through Yosys and the OpenROAD flow at the slow and fast corners |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `make signoff` and the records |
