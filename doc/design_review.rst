@@ -251,7 +251,9 @@ Review of the first cut
      - minor
      - ``make signoff`` starts every configuration at once, the analog ones
        with two threads, and prints each bench's wall time after the logs.
-     - The CI run in the README.
+     - The CI run of commit 8e1dc8d in the README: 1,547 s on eight cores,
+       the drawn core's configuration done in 21 s beside the
+       simulations, with each bench's time printed.
 
 Model and calibration records
 -----------------------------

@@ -162,3 +162,16 @@ calibrate bench with an offset source in series with S_cp, kept code 53 at
 -12 mV, the nearest, and code 55 at -14 mV, one code below the nearest with
 0.55 mV left, so the stick belongs to the model. It is not mended yet and the
 sweep stands in the pending list.
+
+CI past its 30 minutes
+----------------------
+
+With the model, rounding, logic and flow benches and five planted faults, the
+CI run of commit 992911e took 1,937 s on eight cores, past the 30 minutes that
+CI aims at. signoff starts the runs in the order of the rows, so the 30
+calibrate samples (about 250 s each with every core busy) ran before the three
+macro runs (about 820 s each), which set the end. The macro bench now records
+two periods of the sine after one of settling, not four, and the calibrate
+bench stops at 9 us in place of 10 us; neither changed a figure at tt. The
+CI run of commit 8e1dc8d then took 1,547 s, with each macro run at about
+555 s.
