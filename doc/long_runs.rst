@@ -54,8 +54,8 @@ Calibration through the model
 -----------------------------
 
 ``signoff sim tb/calsweep/sweep.toml sweep --corner tt`` (the command of
-``make cal-sweep CORNER=tt``) on 2026-12-25, on the tree that became the
-commit after e88f719. The op-amp is model/ota_model.va, fitted at tt by
+``make cal-sweep CORNER=tt``) on 2026-12-25, on the tree that was committed
+as 992911e. The op-amp is model/ota_model.va, fitted at tt by
 tools/model_fit.tcl from the extracted ota_core and the schematic leaf cells;
 the latch, switches and DAC are behavioural, cal_sar runs in d_cosim and the
 kit's buffers as transistors. The step at the carry is 0.576 mV. The run took
