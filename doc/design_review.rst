@@ -36,8 +36,10 @@ Plan review
        the search and on x after it.
      - trim bench prints step_mv and rounding_mv, and the project's row
        rounding_polarity holds their ratio between 0.35 and 0.65 at every
-       corner. Calibrate cases with the offset placed at k + 0.3 and
-       k + 0.7 steps are not built yet.
+       corner. The rounding bench places the offset at k + 0.3 and k + 0.7
+       steps at the mid-scale carry (k = 31) through the fitted model, and
+       rows rounding_nearest_low and rounding_nearest_high require the
+       nearest code at every corner in CI.
    * - 3
      - Charge left on a floating inn at the settle-to-decide edge is
        integrated with the offset.
@@ -94,7 +96,10 @@ Plan review
      - Planted faults left out of the CI time.
      - minor
      - Faults aim at the short benches.
-     - CI run time, printed by each run. The faults are not built yet.
+     - Each bench's time is printed by the CI run. Five faults run in CI:
+       one on a short thd bench, one on the rules bench, one on model_fit,
+       two on the logic and rounding benches (208 s in the CI run of
+       8e1dc8d).
 
 Second reading
 --------------
