@@ -148,20 +148,91 @@ In the reset test, ``$isunknown`` on a concatenation of the outputs always
 returned 1 under Icarus 13. The benches gather the outputs into one vector
 first and test that.
 
-Model stuck after a saturated decide window
--------------------------------------------
+Model stuck after a wide decide window
+--------------------------------------
 
 The calibration sweep through the model kept code 47 for every offset from
--15.0 to -9.4 mV at tt, up to 10 codes from the nearest. At such offsets the
-first decide window drives the output into the rail. The model's output branch
-(rb and cb, about 5 kOhm and 42 pF, which stand for the sink's gate coupling
-through its bias filter) and its output current limit of about 70 uA hold that
-excursion into the next window, so the second decision is wrong. Setting cb to
-0 cured one such case at ff but moved others. The transistors, run through the
-calibrate bench with an offset source in series with S_cp, kept code 53 at
--12 mV, the nearest, and code 55 at -14 mV, one code below the nearest with
-0.55 mV left, so the stick belongs to the model. It is not mended yet and the
-sweep stands in the pending list.
+-15.0 to -9.4 mV at tt, up to 10 codes from the nearest. The transistors, run
+through the calibrate bench with an offset source in series with S_cp, kept
+code 53 at -12 mV and code 55 at -14 mV, so the stick belonged to the model.
+
+The waveform of one point (-12 mV, tt) showed the cause. The model's second
+stage was an open-circuit curve behind ro2 (22.6 kOhm), its voltage held
+inside the rails by a soft clamp, so it could source or sink only about
+(rail - out) / ro2, some 50 to 80 uA, where the transistors sink a steady
+438 uA and source milliamperes. In the first decide window the output fell to
+0.96 V; the branch rb and cb (5.1 kOhm and 42 pF, the sink's gate coupling)
+then took more current than the stage had, out1 wound up by 0.3 V, and the
+loop needed most of the next settle to unwind it. The output overshot to
+1.93 V, was still at 1.83 V when S_cn closed in the fourth settle cycle, and
+the second decision read it above vcm.
+
+Attempts, each on that point or the first of the sweep:
+
+1. cb set to 0: one ff case mended, others moved. Dropped, because the
+   branch is a fitted part of the output admittance.
+2. The output device as a current: the fitted curve inside its range, the
+   square law beyond it, matched in value and slope at each end, and a sink
+   of the fitted current (fit_dc.sp now also holds out at vcm with out1 at
+   avdd and reads the sink, 438 uA at tt); each device's current fades within
+   vdsat of its rail. -12 mV then kept the nearest code, but -14 and -13 mV
+   ran away to 5e4 V: beyond the rail both fade factors change sign, so the
+   output conductance term turned into a negative conductance, and out1,
+   bounded by nothing but r1, went with it.
+3. out1 is kept between the pair's tail node (the input common mode less
+   vgs1) and avdd, as in the transistors, and the conductance term takes
+   only the positive part of each fade factor. Offsets of -15 to -9 mV in
+   1 mV steps then kept the nearest code each, but every operating point now
+   needed source stepping, after gmin stepping failed.
+4. The conductance term stays whole, and only the two device currents fade
+   and turn back beyond their rails, which still pulls the output back from
+   either rail. The operating point converges without stepping.
+
+The model's small-signal part is unchanged; the model bench at tt gave a THD
+difference of 3.19 dB and an SFDR of 75.9 dB with the third form.
+
+A kick on nbias carried into the next decision
+----------------------------------------------
+
+With -14 mV placed in series with S_cp at tt, the transistors kept a code
+that left 0.55 mV, against the 0.6 mV limit, where the nearest code leaves
+less than half a step. The waveform showed why: the first decide window takes
+the output from 1.6 V to 0.3 V, and the settle phase brings it back within
+about 80 ns. Through the gate-drain capacitance of the output sink M7 that
+edge kicked nbias up by 33 mV, and nbias, behind the bias filter of 50 kOhm
+with about 5 pF of gates and C1, relaxed with a time constant near 200 ns, so
+it still stood some 8 mV high when the next decide window opened. nbias also
+biases the first stage's tail and the DAC's reference branch, so the tail
+current, gm1 and the DAC's unit current were all off for that window, and
+the trial was judged against a trim of the wrong size. The fitted model
+carries the sink's side of this as its rb and cb branch but not the tail's,
+so the sweep through the model cannot show the whole of it.
+
+Fix: the bias filter's resistor is 5 kOhm, not 50 kOhm. The same kick now
+decays within about 150 ns, inside the first settle cycle, and -14 mV at tt
+left 0.02 mV. Run alone at ff, the loop bench's phase margin moved from
+62.3 to 61.2 degrees, the input noise at 100 kHz (24.82 nV/rtHz) and the
+latch's kick on vcm (1.793 mV) kept their printed digits, and the latch
+offset read 0.028 mV.
+
+Calibration points that lost their first decision
+-------------------------------------------------
+
+The calibration sweep ran its offsets in two ngspice processes, with a reset
+before each point. About one point in a hundred (-11.9, -11.0 and -10.3 mV in
+one run, -14.2 mV in a later one) kept a code 25 or more from the nearest:
+cal_sar's log showed its first decision, and at -11.0 mV its second too, as
+"below 0" while the output had fallen far below vcm. The same points run
+again, alone or in the same order, kept the nearest code, and such runs
+differed in their last printed digits. Reading the Verilator shim that
+ngspice's vlnggen compiles into the library showed two things that a reset
+does not renew: the shim frees its VerilatedContext at the end of set-up
+while the model keeps its pointer, and it keeps the previous outputs in a
+static array. Which of them lost the decisions was not found. The transistor
+benches, which calibrate once a process with no reset, have not shown it.
+Each point and each rounding case now runs in a process of its own, with the
+calibration as its first analysis and the offset set by alter on its source,
+and the table of offsets at each code after it.
 
 CI past its 30 minutes
 ----------------------

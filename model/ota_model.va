@@ -34,7 +34,17 @@ module ota_model(inp, inn, out, avdd, vss, trim);
     parameter real ro2 = 20e3 from (0:inf);
     parameter real co = 0.5e-12 from [0:inf);
     parameter real cm = 0 from [0:inf);
-    parameter real rail = 0.05 from (0:inf);
+
+    // the sink's current
+    parameter real isink = 400e-6 from (0:inf);
+
+    // ends of the swing: out1 stays above the tail node, the input common
+    // mode less the pair's gate-source voltage, and below avdd; each device
+    // leaves saturation within vdsat of where its drain meets its source.
+    // not fitted: they bound only large excursions. vgs1 read 0.82 to 0.90 V
+    // over ff, tt and ss at the extracted core's operating point
+    parameter real vgs1 = 0.86 from (0:inf);
+    parameter real vdsat = 0.1 from (0:inf);
 
     // the sink's gate, coupled to out and held by the bias filter
     parameter real rb = 5e3 from (0:inf);
@@ -50,7 +60,8 @@ module ota_model(inp, inn, out, avdd, vss, trim);
 
     parameter real rtrim = 1 from (0:inf);
 
-    real vd, vc, gm, i1, itrim, u, uc, curve, slope, low, high, fit_low, fit_high;
+    real vd, vc, gm, i1, itrim, u, curve, fit_low, fit_high, slope_low, slope_high;
+    real ip, ip_low, ip_high, rip, fp, fn;
 
     analog function real softplus;
         input x, scale;
@@ -78,6 +89,13 @@ module ota_model(inp, inn, out, avdd, vss, trim);
         itrim = V(trim, vss) / rtrim;
         I(trim, vss) <+ itrim;
 
+        // the pair cannot pull out1 below its tail node, nor the mirror push
+        // it above avdd
+        if (i1 > 0)
+            i1 = i1 * tanh((V(out1, vss) - (vc + vcm0 - vgs1)) / vdsat);
+        else
+            i1 = i1 * tanh(V(avdd, out1) / vdsat);
+
         I(out1, vss) <+ i1 + itrim;
         I(avdd, out1) <+ (V(avdd, out1) - vsgq) / r1;
         I(out1, vss) <+ c1 * ddt(V(out1, vss));
@@ -86,25 +104,41 @@ module ota_model(inp, inn, out, avdd, vss, trim);
         I(out1, vss) <+ white_noise(gm1 * gm1 * noise_white * noise_white, "white");
         I(out1, vss) <+ flicker_noise(gm1 * gm1 * noise_flicker, 1, "flicker");
 
-        // ends of the fitted curve
+        // ends of the fitted curve, and its slopes there
         fit_low = a0 + umin * (a1 + umin * (a2 + umin * (a3 + umin * (a4 + umin * a5))));
         fit_high = a0 + umax * (a1 + umax * (a2 + umax * (a3 + umax * (a4 + umax * a5))));
+        slope_low = a1 + umin * (2 * a2 + umin * (3 * a3 + umin * (4 * a4 + umin * 5 * a5)));
+        slope_high = a1 + umax * (2 * a2 + umax * (3 * a3 + umax * (4 * a4 + umax * 5 * a5)));
 
-        // static curve, straight beyond the fitted range
+        // current of the output device against u. inside the fitted range the
+        // open-circuit curve behind ro2 gives isink + (curve - a0) / ro2; beyond
+        // it the device follows the square law, matched to the curve in value
+        // and slope at each end, so that it sources milliamperes when driven
+        // hard and turns off, softly, when its gate is pulled up
         u = V(avdd, out1) - vsgq;
-        uc = min(max(u, umin), umax);
-        curve = a0 + uc * (a1 + uc * (a2 + uc * (a3 + uc * (a4 + uc * a5))));
-        slope = a1 + uc * (2 * a2 + uc * (3 * a3 + uc * (4 * a4 + uc * 5 * a5)));
-        curve = curve + slope * (u - uc);
+        ip_low = max(isink + (fit_low - a0) / ro2, 1e-3 * isink);
+        ip_high = max(isink + (fit_high - a0) / ro2, 1e-3 * isink);
+        // rip is the square root of ip
+        if (u > umax) begin
+            rip = sqrt(ip_high) + slope_high / ro2 / (2 * sqrt(ip_high)) * (u - umax);
+            ip = rip * rip;
+        end else if (u < umin) begin
+            rip = softplus(sqrt(ip_low) + slope_low / ro2 / (2 * sqrt(ip_low)) * (u - umin),
+                0.02 * sqrt(isink));
+            ip = rip * rip;
+        end else begin
+            curve = a0 + u * (a1 + u * (a2 + u * (a3 + u * (a4 + u * a5))));
+            ip = isink + (curve - a0) / ro2;
+        end
 
-        // soft limits at the rails, moved out past the fitted range where the
-        // open-circuit curve goes beyond them, because the clamp would otherwise
-        // take the second stage's gain in normal swing and the loop with it
-        low = min(rail, fit_low - 0.1);
-        high = max(V(avdd, vss) - rail, fit_high + 0.1);
-        curve = curve - softplus(curve - high, 0.4 * rail) + softplus(low - curve, 0.4 * rail);
-
-        I(out, vss) <+ (V(out, vss) - curve) / ro2;
+        // output node: source less sink, and the output conductance about a0.
+        // each device's current fades as its drain reaches its rail, and turns
+        // back beyond it, so the output stops there and not at a clamp on the
+        // curve; the conductance stays whole, because fading it with both
+        // devices made a negative conductance beyond a rail
+        fp = tanh(V(avdd, out) / vdsat);
+        fn = tanh(V(out, vss) / vdsat);
+        I(out, vss) <+ isink * fn - ip * fp - (a0 - V(out, vss)) / ro2;
         I(out, vss) <+ co * ddt(V(out, vss));
 
         // drain charge of the output device follows its gate

@@ -119,6 +119,7 @@ test sweep-1.7 {report of a run folder names the model, its corner and its fit} 
     set folder [file join $scratch report]
     file mkdir $folder
     file copy -force [file join $cases sweep.log] [file join $folder sweep_0.log]
+    file copy -force [file join $cases rounding.log] [file join $folder table.log]
     file copy -force [file join $cases fit.log] [file join $folder fit.log]
     set channel [open [file join $folder cells.spice] w]
     puts $channel "* ota_core, extracted by Magic"
@@ -138,6 +139,7 @@ test sweep-1.8 {report fails on a point count that differs from the sweep's} -se
     set folder [file join $scratch short]
     file mkdir $folder
     file copy -force [file join $cases sweep.log] [file join $folder sweep_0.log]
+    file copy -force [file join $cases rounding.log] [file join $folder table.log]
     file copy -force [file join $cases fit.log] [file join $folder fit.log]
 } -body {
     cal_sweep::report $folder tt 301
@@ -210,12 +212,37 @@ test sweep-3.10 {fit log without the trim unit} -setup {
     set folder [file join $scratch nofit]
     file mkdir $folder
     file copy -force [file join $cases sweep.log] [file join $folder sweep_0.log]
+    file copy -force [file join $cases rounding.log] [file join $folder table.log]
     set channel [open [file join $folder fit.log] w]
     puts $channel "trim_step_mv = 0.5"
     close $channel
 } -body {
     cal_sweep::report $folder tt 5
 } -returnCodes error -match glob -result {the model fit printed no trim_unit_na*}
+
+test sweep-3.12 {table log without offsets} -body {
+    set lines {}
+    foreach line [split [case_text sweep.log] \n] {
+        if {![string match offset_mv_* $line]} {
+            lappend lines $line
+        }
+    }
+    set path [file join $::scratch points_only.log]
+    set channel [open $path w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    list [llength [dict get [cal_sweep::read_log $path] points]] \
+        [catch {cal_sweep::read_table $path} message] [string match "*: no offsets" $message]
+} -result {5 1 1}
+
+test sweep-3.13 {report without a table log} -setup {
+    set folder [file join $scratch notable]
+    file mkdir $folder
+    file copy -force [file join $cases sweep.log] [file join $folder sweep_0.log]
+    file copy -force [file join $cases fit.log] [file join $folder fit.log]
+} -body {
+    cal_sweep::report $folder tt 5
+} -returnCodes error -match glob -result {*table.log: no such file}
 
 test sweep-3.11 {empty sweep} -body {
     set record [cal_sweep::read_log [file join $cases rounding.log]]

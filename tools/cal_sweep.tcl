@@ -86,11 +86,12 @@ proc cal_sweep::read_log {path} {
         }
     }
 
-    if {[dict size $offsets] != $codes} {
+    # a calibration run prints no offsets, a table run all of them
+    if {[dict size $offsets] != 0 && [dict size $offsets] != $codes} {
         error "$path: offsets at [dict size $offsets] codes, not $codes"
     }
     set table {}
-    for {set code 0} {$code < $codes} {incr code} {
+    for {set code 0} {$code < [dict size $offsets]} {incr code} {
         lappend table [dict get $offsets $code]
     }
     set previous ""
@@ -101,6 +102,15 @@ proc cal_sweep::read_log {path} {
         set previous $value
     }
     dict create offsets $table cases $cases points $points
+}
+
+# the offset at each code from a table run's log
+proc cal_sweep::read_table {path} {
+    set offsets [dict get [read_log $path] offsets]
+    if {[llength $offsets] == 0} {
+        error "$path: no offsets"
+    }
+    return $offsets
 }
 
 # judging
@@ -311,8 +321,8 @@ proc cal_sweep::stage {dir fit} {
     puts $channel [format ".param trim_unit=%.9g" [expr {1e-9 * [dict get $fit trim_unit_na]}]]
     close $channel
 
-    # ngspice reloads the library at every reset, so a rebuild during a long
-    # sweep would otherwise swap the logic under the running points
+    # each ngspice run loads the library anew, so a rebuild during a long
+    # sweep would otherwise swap the logic under the later points
     set built build/cosim/cal_sar_cosim.so
     if {![file isfile [file join $root $built]]} {
         error "[file join $root $built]: no such file (make cosim builds it)"
@@ -332,39 +342,72 @@ proc cal_sweep::stage {dir fit} {
     close $channel
 }
 
-# ngspice runs, at most two at once, each in the folder with its own log
-proc cal_sweep::simulate {dir deck runs} {
+# ngspice runs of tb/calsweep/point.sp, each in the folder with its own log,
+# at most jobs at once
+proc cal_sweep::simulate {dir runs jobs} {
     variable root
     set saved [pwd]
     cd $dir
-    set running {}
     set problems {}
+    set running {}
     foreach {log defines} $runs {
+        if {[llength $running] >= 2 * $jobs} {
+            set problems [concat $problems [finish [lrange $running 0 1]]]
+            set running [lrange $running 2 end]
+        }
         set command [list ngspice -b]
         foreach define $defines {
             lappend command -D $define
         }
-        lappend command [file join $root tb calsweep $deck]
+        lappend command [file join $root tb calsweep point.sp]
         lappend running $log [open "|$command >[list $log] 2>@1" w]
     }
-    foreach {log channel} $running {
-        if {[catch {close $channel} message]} {
-            lappend problems "$log: [lindex [split $message \n] 0]"
-        }
-    }
+    set problems [concat $problems [finish $running]]
     cd $saved
     if {[llength $problems] > 0} {
         error "ngspice failed: [join $problems {; }]"
     }
 }
 
+# waits for runs, given as log and channel, and lists their failures
+proc cal_sweep::finish {running} {
+    set problems {}
+    foreach {log channel} $running {
+        if {[catch {close $channel} message]} {
+            lappend problems "$log: [lindex [split $message \n] 0]"
+        }
+    }
+    return $problems
+}
+
+# a placed offset as ngspice reads it, to the microvolt
+proc cal_sweep::millivolts {value} {
+    format %.4f $value
+}
+
 proc cal_sweep::rounding {} {
     set dir [folder]
     set fit [fit $dir]
     stage $dir $fit
-    simulate $dir rounding.sp [list rounding.log {}]
-    set record [read_log [file join $dir rounding.log]]
-    puts [rounding_figures $record]
+
+    # the offset at each code first, to place the cases
+    simulate $dir [list table.log {}] 1
+    set offsets [read_table [file join $dir table.log]]
+    set carry [lindex $offsets 31]
+    set step [step_at $offsets 31]
+
+    set runs {}
+    foreach fraction {0.3 0.7} {
+        lappend runs rounding_$fraction.log [list \
+            offset_mv=[millivolts [expr {-($carry + $fraction * $step)}]] fraction=$fraction]
+    }
+    simulate $dir $runs 1
+
+    set cases {}
+    foreach {log -} $runs {
+        lappend cases {*}[dict get [read_log [file join $dir $log]] cases]
+    }
+    puts [rounding_figures [dict create offsets $offsets cases $cases points {}]]
     puts [figure rounding_fit_step_mv [dict get $fit trim_step_mv]]
 }
 
@@ -379,33 +422,26 @@ proc cal_sweep::sweep {first increment count} {
 
     set fit [fit $dir]
     stage $dir $fit
+    simulate $dir [list table.log {}] 1
     set runs {}
-    set parts [expr {min(2, $count)}]
-    for {set part 0} {$part < $parts} {incr part} {
-        lappend runs sweep_$part.log [list first_mv=$first increment_mv=$increment \
-            count=$count part=$part parts=$parts]
+    for {set index 0} {$index < $count} {incr index} {
+        lappend runs sweep_$index.log [list offset_mv=[millivolts [expr {$first + $index * $increment}]]]
     }
-    simulate $dir sweep.sp $runs
+    simulate $dir $runs 4
     puts [report $dir $env(SIGNOFF_CORNER) $count]
 }
 
 # the table of a sweep's run folder from its logs, written to sweep.txt there
 proc cal_sweep::report {dir corner count} {
     set fit [fit_figures [file join $dir fit.log]]
+    set offsets [read_table [file join $dir table.log]]
     set logs [lsort [glob -nocomplain -directory $dir sweep_*.log]]
     if {[llength $logs] == 0} {
         error "$dir: no sweep logs"
     }
-    set offsets ""
     set points {}
     foreach log $logs {
-        set record [read_log $log]
-        if {$offsets eq ""} {
-            set offsets [dict get $record offsets]
-        } elseif {$offsets ne [dict get $record offsets]} {
-            error "$log: the offsets at each code differ from [lindex $logs 0]"
-        }
-        lappend points {*}[dict get $record points]
+        lappend points {*}[dict get [read_log $log] points]
     }
     if {[llength $points] != $count} {
         error "[llength $points] points calibrated, not $count"

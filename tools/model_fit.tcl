@@ -133,6 +133,15 @@ proc model_fit::fit {dir} {
     set curve [model_math::fit_curve $out1s $outs $ies $avdd [dict get $small ro2] \
         [dict get $op vcm] 0.6 2.6 5]
 
+    # the sink: with the output device off, the core's output current at the
+    # held level is the sink's less the conductance about a0
+    set sink [measure::read_settings [file join $dir fit_sink.txt] {out current}]
+    set isink [expr {-[dict get $sink current]
+        + ([lindex [dict get $curve coefficients] 0] - [dict get $sink out]) / [dict get $small ro2]}]
+    if {!($isink > 0)} {
+        error "fit_sink.txt: the sink's current is $isink A, not positive"
+    }
+
     # slew, 0.8 V of the 1.6 V step
     set slew [measure::read_settings [file join $dir fit_slew.txt] {rise_s fall_s}]
     foreach name {rise_s fall_s} {
@@ -163,7 +172,8 @@ proc model_fit::fit {dir} {
         vsgq [dict get $curve vsgq] a0 $a0 a1 $a1 a2 $a2 a3 $a3 a4 $a4 a5 $a5 \
         umin [dict get $curve umin] umax [dict get $curve umax] \
         ro2 [dict get $small ro2] co [expr {max(0.0, [dict get $small co])}] \
-        cm [expr {max(0.0, [dict get $small cm])}] rb [dict get $small rb] cb [dict get $small cb] \
+        cm [expr {max(0.0, [dict get $small cm])}] isink $isink \
+        rb [dict get $small rb] cb [dict get $small cb] \
         cc $cc rz [dict get $small rz] \
         noise_white [dict get $noise white] noise_flicker [dict get $noise flicker]]
 
@@ -197,6 +207,7 @@ proc model_fit::figures {result model} {
             co_pf [expr {1e12 * [dict get $small co]}] \
             gm2_ms [expr {1e3 * [dict get $small gm2]}] \
             cm_pf [expr {1e12 * [dict get $small cm]}] \
+            isink_ua [expr {1e6 * [dict get $parameters isink]}] \
             rb_kohm [expr {1e-3 * [dict get $small rb]}] \
             cb_pf [expr {1e12 * [dict get $small cb]}] \
             vsgq_v [dict get $parameters vsgq] \

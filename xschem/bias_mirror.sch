@@ -16,8 +16,9 @@ C {lab_pin.sym} 20 170 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 230 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l4 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=1e-6 l=190e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {bias filter, 50 kOhm and 2 pF, corner near 1.6 MHz} 40 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {bias filter, 5 kOhm and 2 pF: kept small, so that the kick from out through the
+sink's gate-drain capacitance dies within the first settle cycle} 40 380 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 0 430 0 1 {name=l6 lab=nbias}
 C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}

@@ -16,7 +16,7 @@ vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
 
 * op-amp
-vvos inp_amp inp {vos}
+vvos inp_amp inp dc {vos}
 namp inp_amp inn out avdd 0 trim ota
 r2 out fb 20k
 r1 fb vcm 20k

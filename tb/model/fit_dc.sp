@@ -1,4 +1,5 @@
-model fit: second stage transfer, out1 forced from out1_start to out1_stop
+model fit: second stage transfer, out1 forced from out1_start to out1_stop;
+* then the sink's current, with out held at vcm and out1 at avdd
 .include header.spice
 .include cells.spice
 .include tb/model/fit_fixture.spice
@@ -15,8 +16,24 @@ cbreak inn vcm 1
 cload out 0 2p
 vforce xfit.xcore.out1 0 dc 2
 
+* holds out at vcm once rhold is shorted; open during the transfer
+vhold hold 0 dc 1.6
+rhold out hold 1e15
+
 .control
 dc vforce $out1_start $out1_stop 0.25m
 wrdata fit_dc.txt v(out) i(v.xfit.vsense)
+
+* out1 at avdd turns the output device off, so the core's output current is
+* the sink's, less its conductance about the held level
+op
+let top = v(avdd)
+alter vforce dc = $&top
+alter rhold resistance = 1m
+op
+let held = v(out)
+let current = i(v.xfit.vsense)
+echo "out = $&held" > fit_sink.txt
+echo "current = $&current" >> fit_sink.txt
 .endc
 .end
