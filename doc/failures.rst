@@ -186,7 +186,16 @@ Attempts, each on that point or the first of the sweep:
    needed source stepping, after gmin stepping failed.
 4. The conductance term stays whole, and only the two device currents fade
    and turn back beyond their rails, which still pulls the output back from
-   either rail. The operating point converges without stepping.
+   either rail. The operating point at tt converged without stepping, and
+   the sweep at tt kept the nearest code at 298 of 301 offsets, the other
+   three at a tie. At ss every operating point still needed source
+   stepping, which the sweep's log check rejected after all 301 points.
+5. The source's saturation voltage grows with its overdrive, as the square
+   root of its current (0.14 V at rest), where it was fixed at 0.1 V: with
+   a large gate drive the fixed edge pinned the output at avdd so steeply
+   that Newton's method lost its way. The operating points at tt, ss and
+   ff converge without stepping, and the sweep now reads its table of
+   offsets before it starts its points.
 
 The model's small-signal part is unchanged; the model bench at tt gave a THD
 difference of 3.19 dB and an SFDR of 75.9 dB with the third form.

@@ -135,8 +135,11 @@ module ota_model(inp, inn, out, avdd, vss, trim);
         // each device's current fades as its drain reaches its rail, and turns
         // back beyond it, so the output stops there and not at a clamp on the
         // curve; the conductance stays whole, because fading it with both
-        // devices made a negative conductance beyond a rail
-        fp = tanh(V(avdd, out) / vdsat);
+        // devices made a negative conductance beyond a rail. the source's
+        // saturation voltage grows with its overdrive, as the square root of
+        // its current; a fixed one pinned the output at avdd so hard that the
+        // operating point needed source stepping
+        fp = tanh(V(avdd, out) / (vdsat * sqrt(1 + ip / isink)));
         fn = tanh(V(out, vss) / vdsat);
         I(out, vss) <+ isink * fn - ip * fp - (a0 - V(out, vss)) / ro2;
         I(out, vss) <+ co * ddt(V(out, vss));

@@ -422,7 +422,10 @@ proc cal_sweep::sweep {first increment count} {
 
     set fit [fit $dir]
     stage $dir $fit
+    # the table first, read at once, so that a failed run stops the sweep
+    # before its points
     simulate $dir [list table.log {}] 1
+    read_table [file join $dir table.log]
     set runs {}
     for {set index 0} {$index < $count} {incr index} {
         lappend runs sweep_$index.log [list offset_mv=[millivolts [expr {$first + $index * $increment}]]]
