@@ -284,3 +284,40 @@ Model and calibration records
        catch it.
      - faults check of signoff/sibling_ota.toml in CI, fault
        bias_nbias_diode_wide.
+   * - 24
+     - A decide window that takes the output near a rail kicks nbias
+       through the gate-drain capacitance of the output sink. Behind the
+       50 kOhm bias filter the kick outlasted the settle phase, and nbias
+       also sets the first stage's tail and the DAC's unit current, so the
+       next trial was judged against a trim of the wrong size: -14 mV
+       placed in series with S_cp left 0.55 mV at tt, against the 0.6 mV
+       limit.
+     - serious
+     - The bias filter's resistor is 5 kOhm, so the kick decays within the
+       first settle cycle; the same case leaves 0.02 mV.
+     - ``make cal-wide`` at tt, ss and ff, -14 and +14 mV on transistors,
+       recorded in Long runs. Not in CI: it needs a netlist of the macro
+       with a source in series with S_cp, and two whole-macro runs a
+       corner. The calibrate bench in CI runs 10 mismatch seeds a corner,
+       whose offsets are far smaller.
+   * - 25
+     - The model's second stage, an open-circuit curve behind ro2 held
+       inside the rails, could source or sink only about 70 uA where the
+       transistors sink 438 uA and source milliamperes, so after a wide
+       decide window the model recovered slowly and the sweep through it
+       kept codes up to 10 from the nearest.
+     - serious
+     - The second stage is the output device's current: the fitted curve in
+       its range, the square law beyond it, a fitted sink, each fading at
+       its rail; out1 stays between the tail node and avdd.
+     - ``make cal-sweep`` at tt, ss and ff, recorded in Long runs; the
+       rounding rows in CI run through the same model.
+   * - 26
+     - Calibrations run one after another in one ngspice process, with a
+       reset between them, lost their first decision about once in a
+       hundred; the Verilator shim that d_cosim loads keeps state across a
+       reset.
+     - moderate
+     - Every calibration through the model is the only analysis of its
+       own ngspice process.
+     - the rounding bench in CI and ``make cal-sweep`` run this way.

@@ -64,6 +64,13 @@ edge, on nbias, under gear integration. Changes to gmin, abstol, itl4, the
 order and added capacitance did not help. The bench uses trapezoidal
 integration, which passes at every corner with the same figures.
 
+When the bias filter's resistor went from 50 to 5 kOhm, trapezoidal
+integration stalled the same way at ff and -20 C (``make crossings``, on node
+ibias), and gear now passed there. The bench uses trapezoidal integration
+damped by xmu = 0.4, in place of its default of 0.5, which passed at that
+crossing with the latch offset and kick that gear gave (0.028 mV, 1.114 mV
+on out).
+
 Logic outputs low through the operating point
 ---------------------------------------------
 
@@ -154,7 +161,8 @@ Model stuck after a wide decide window
 The calibration sweep through the model kept code 47 for every offset from
 -15.0 to -9.4 mV at tt, up to 10 codes from the nearest. The transistors, run
 through the calibrate bench with an offset source in series with S_cp, kept
-code 53 at -12 mV and code 55 at -14 mV, so the stick belonged to the model.
+code 53 at -12 mV and code 55 at -14 mV, so the stick belonged to the model
+(the second of these, one code from the nearest, is the next note's).
 
 The waveform of one point (-12 mV, tt) showed the cause. The model's second
 stage was an open-circuit curve behind ro2 (22.6 kOhm), its voltage held
@@ -197,8 +205,9 @@ Attempts, each on that point or the first of the sweep:
    ff converge without stepping, and the sweep now reads its table of
    offsets before it starts its points.
 
-The model's small-signal part is unchanged; the model bench at tt gave a THD
-difference of 3.19 dB and an SFDR of 75.9 dB with the third form.
+The model's small-signal part is unchanged. Run alone at tt with the third
+form, the model bench gave a THD difference of 3.19 dB and an SFDR of
+75.9 dB, the same as before; the README gives CI's figures for the last.
 
 A kick on nbias carried into the next decision
 ----------------------------------------------
@@ -222,7 +231,9 @@ decays within about 150 ns, inside the first settle cycle, and -14 mV at tt
 left 0.02 mV. Run alone at ff, the loop bench's phase margin moved from
 62.3 to 61.2 degrees, the input noise at 100 kHz (24.82 nV/rtHz) and the
 latch's kick on vcm (1.793 mV) kept their printed digits, and the latch
-offset read 0.028 mV.
+offset read 0.028 mV. The same kick had been a source of second harmonic at
+100 kHz as well: at the crossings of ``make crossings`` the THD improved by 3
+to 4 dB.
 
 Calibration points that lost their first decision
 -------------------------------------------------
@@ -240,8 +251,8 @@ while the model keeps its pointer, and it keeps the previous outputs in a
 static array. Which of them lost the decisions was not found. The transistor
 benches, which calibrate once a process with no reset, have not shown it.
 Each point and each rounding case now runs in a process of its own, with the
-calibration as its first analysis and the offset set by alter on its source,
-and the table of offsets at each code after it.
+calibration as its only analysis and the offset set by alter on its source,
+and the table of offsets at each code comes from one more process.
 
 CI past its 30 minutes
 ----------------------

@@ -7,34 +7,34 @@ command, the commit and the netlists that it ran.
 Offset before and after trim
 ----------------------------
 
-``make cal-mc SEEDS=20 CORNER=tt`` at commit e88f719 on 2026-12-25, with
+``make cal-mc SEEDS=20 CORNER=tt`` at commit 58f7bd3 on 2026-12-25, with
 ota_core extracted (capacitance) and the other cells from their schematics;
-12.5 min wall on eight threads, shared with other runs. The uncommitted
-changes of that tree did not touch the calibrate bench or its cells. Each seed
-is one mismatch sample of the whole macro: start-up calibration in ngspice
-with cal_sar in d_cosim. Before is the offset at mid-scale, after is the offset
-at the kept code, both read by the calibrate bench. The table is
-doc/records/cal_mc_tt.txt, which the datasheet plots.
+8.2 min wall on eight threads. The uncommitted changes of that tree were
+documents, the pending list and .ci/run. Each seed is one mismatch sample of
+the whole macro: start-up calibration in ngspice with cal_sar in d_cosim.
+Before is the offset at mid-scale, after is the offset at the kept code, both
+read by the calibrate bench. The table is doc/records/cal_mc_tt.txt, which
+the datasheet plots.
 
 .. code-block:: text
 
    run                       before_mv   after_mv   cycles
    tt_sample_1                   0.708      0.085       63
-   tt_sample_2                   0.805      0.175       63
+   tt_sample_2                   0.805      0.174       63
    tt_sample_3                   1.757      0.117       63
-   tt_sample_4                   0.306     -0.292       63
+   tt_sample_4                   0.306     -0.293       63
    tt_sample_5                   1.875     -0.022       63
    tt_sample_6                  -1.660     -0.042       63
    tt_sample_7                  -0.099     -0.099       63
    tt_sample_8                  -1.260     -0.061       63
-   tt_sample_9                  -1.008      0.170       63
+   tt_sample_9                  -1.008      0.171       63
    tt_sample_10                 -0.134     -0.134       63
-   tt_sample_11                  1.537     -0.163       63
+   tt_sample_11                  1.537     -0.164       63
    tt_sample_12                 -0.352      0.189       63
    tt_sample_13                  0.792      0.229       63
    tt_sample_14                  0.804      0.257       63
    tt_sample_15                  0.775      0.090       63
-   tt_sample_16                 -0.015     -0.016       63
+   tt_sample_16                 -0.015     -0.015       63
    tt_sample_17                 -0.025     -0.025       63
    tt_sample_18                  0.674      0.055       63
    tt_sample_19                 -0.036     -0.036       63
@@ -43,41 +43,125 @@ doc/records/cal_mc_tt.txt, which the datasheet plots.
 Every seed met the trimmed-offset limit of 0.6 mV, with a worst of 0.29 mV
 (seed 4, which sits at 0.306 mV before trim, at half its step, and took the
 code below). The spread before trim was 0.93 mV (sigma of 20 seeds). Seeds 7,
-10, 16, 17, 19 and 20 kept mid-scale. The seeds draw other values than on the
-schematic, because the extracted netlist lists its devices in another order,
-so the table is not comparable seed by seed with the earlier record.
+10, 16, 17, 19 and 20 kept mid-scale.
 
-The earlier record, at commit b1e663e on the schematic, gave a worst of
-0.33 mV and a spread of 0.89 mV over 20 seeds.
+The record before the bias filter's resistor went from 50 to 5 kOhm, at
+commit e88f719 on the same netlists otherwise, differs from this one by at
+most 0.001 mV seed by seed, after trim and before. An
+earlier record, at commit b1e663e on the schematic, gave a worst of 0.33 mV
+and a spread of 0.89 mV over 20 seeds; the extracted netlist lists its
+devices in another order, so its seeds draw other values.
 
 Calibration through the model
 -----------------------------
 
-``signoff sim tb/calsweep/sweep.toml sweep --corner tt`` (the command of
-``make cal-sweep CORNER=tt``) on 2026-12-25, on the tree that was committed
-as 992911e. The op-amp is model/ota_model.va, fitted at tt by
-tools/model_fit.tcl from the extracted ota_core and the schematic leaf cells;
-the latch, switches and DAC are behavioural, cal_sar runs in d_cosim and the
-kit's buffers as transistors. The step at the carry is 0.576 mV. The run took
-37 min wall and 69 CPU-min for 301 offsets on two threads.
+``make cal-sweep CORNER=...`` (``signoff sim tb/calsweep/sweep.toml sweep``)
+on 2026-12-25, at commit 58f7bd3. The op-amp is model/ota_model.va, fitted at
+the corner by tools/model_fit.tcl from the extracted ota_core and the
+schematic leaf cells; the latch, switches and DAC are behavioural, cal_sar
+runs in d_cosim and the kit's buffers as transistors. Each of the 301 offsets,
+-15 to +15 mV in 0.1 mV steps, is placed in series with the + input and
+calibrated in an ngspice process of its own, four at a time; the offset at
+each code comes from one more run. A miss is a kept code other than the
+nearest, and its distance from a tie is how far the balance point of the trim
+lies from half-way between the two codes, in steps.
 
-.. code-block:: text
+.. list-table::
+   :header-rows: 1
 
-   points 301, nearest code kept at 232, missed at 69
-   widest miss 0.49 steps from a tie at offset -13.200 mV, code 47 against 54
-   worst code error 35 at offset -11.000 mV, code 15 against 50
+   * - corner
+     - step at the carry
+     - nearest code kept
+     - misses, each one code
+     - widest miss from a tie
+     - worst offset left
+     - wall time
+   * - tt
+     - 0.576 mV
+     - 298 of 301
+     - 3 (-12.3, -3.6, +14.3 mV)
+     - 0.01 step
+     - 0.293 mV (-12.9 mV, code 54)
+     - 18 min
+   * - ss
+     - 0.546 mV
+     - 292 of 301
+     - 9 (-15.0, -11.1, -10.0, -8.9, -5.6, +9.7, +10.8, +13.0, +14.1 mV)
+     - 0.02 step
+     - 0.277 mV (-13.9 mV, code 57)
+     - 17 min
+   * - ff
+     - 0.622 mV
+     - 299 of 301
+     - 2 (-11.4, +12.3 mV)
+     - 0.02 step
+     - 0.314 mV (-11.4 mV, code 49)
+     - 17 min
 
-From -15.0 to -9.4 mV (57 offsets) the search kept code 47, up to 10 codes
-from the nearest (5.9 mV left at -15 mV). Three of these offsets (-11.9, -11.0
-and -10.3 mV) ran while their processes were stopped and resumed by hand, which
-disturbed d_cosim, and read codes 31, 15 and 31; each rerun alone kept code 47
-like its neighbours, so the worst code error above is that disturbance and not
-the loop. From -9.3 to +15 mV, 12 offsets missed by one code, nine of them
-within 0.05 step of a tie and the widest 0.21 step away (+9.2 mV), with at
-most 0.41 mV left. The cause of the stick is the model's large-signal
-recovery (see Design failures). The transistors, run through the calibrate
-bench at tt with an offset source in series with S_cp, kept code 53 at -12 mV
-and code 55 at -14 mV. The sweep was not run at ss or ff.
+Every offset kept the nearest code or, within 0.02 step of a tie, the one
+beside it, and no offset was left with much more than half a step (0.314 mV at
+ff, where half a step is 0.311 mV), against the 0.6 mV limit. Every miss kept
+the lower of the two codes, a bias of about a hundredth of a step. The table
+of each run is build/cal-sweep/CORNER/spec/sweep/CORNER/sweep.txt, not
+committed.
+
+The first run of this sweep, at tt on the tree of 992911e, kept the nearest
+code at only 232 of 301 offsets: from -15.0 to -9.4 mV it stuck at code 47,
+and three offsets lost their first decision. Both are in Design failures: the
+model's second stage could then source or sink only some 70 uA, and the
+points ran after a reset in shared ngspice processes. The model's second
+stage is now the output device's current, and every point runs alone.
+
+Calibration at the ends of the trim range, on transistors
+---------------------------------------------------------
+
+The model does not carry every path from one decision into the next (the
+kick on nbias reaches the first stage's tail as well, see Design failures),
+so the ends of the trim range also run on transistors: ``make cal-wide
+CORNER=...`` places -14 and +14 mV in series with S_cp, in a netlist of the
+macro that the target types out from spice/sibling_ota.spice, and runs the
+whole macro's start-up with the extracted core, no mismatch. The offset left
+is the placed offset plus the one measured after calibration. At commit
+6e3ec3f (tt) and 58f7bd3 (ss, ff), whose circuits and benches are the same,
+2026-12-25, each run about 3 min on one thread:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - placed
+     - kept code
+     - offset left
+   * - tt
+     - -14 mV
+     - 56
+     - +0.023 mV
+   * - tt
+     - +14 mV
+     - 7
+     - -0.151 mV
+   * - ss
+     - -14 mV
+     - 57
+     - -0.187 mV
+   * - ss
+     - +14 mV
+     - 6
+     - +0.021 mV
+   * - ff
+     - -14 mV
+     - 54
+     - -0.085 mV
+   * - ff
+     - +14 mV
+     - 9
+     - -0.014 mV
+
+Every case was left within 0.19 mV, under half a step at each corner (0.27
+to 0.31 mV by the model's fits).
+
+Before the bias filter's resistor went from 50 to 5 kOhm, the same -14 mV
+case at tt, run by hand in the same way, kept a code that left -0.55 mV.
 
 The rounding cases of CI place the offset at 0.3 and 0.7 steps above code 31
 through the same loop. Run alone on the extracted core's fit they kept:
@@ -148,10 +232,12 @@ faster than the transistors.
 Crossings
 ---------
 
-``make crossings`` at commit 730d963 on 2026-12-25, on the extracted core
-(capacitance only) with the other cells from their schematics. It runs each
-block's short benches once at the corners of tb/crossings.toml, which extend
-the three corners to the rest of the specification's ranges:
+``make crossings`` at commit 58f7bd3 on 2026-12-25 (uncommitted changes in
+documents, the pending list, .ci/run and the latch bench's integration method,
+below), on the extracted core (capacitance only) with the other cells from
+their schematics. It runs each block's short benches once at the corners of
+tb/crossings.toml, which extend the three corners to the rest of the
+specification's ranges:
 
 .. list-table::
    :header-rows: 1
@@ -202,14 +288,15 @@ the three corners to the rest of the specification's ranges:
 ff_low is also the shifters' narrowest gap between the rails, and ss_wide
 their widest, where only the shifters bench ran. The inputrange bench always
 runs at 3.0 V and -20 C, the conditions of its rows, so at a crossing it
-moves only the transistors and passives. The 41 runs took 599 s on five
-threads. The five inputrange runs first failed in the script's reading of
-their summary line, which carries the row's conditions, and were rerun alone
-after that fix (408 s). ``make crossings`` ran again whole at commit e88f719
-(the tree held uncommitted changes outside the benches' cells and decks),
-41 runs in 555 s with none failed, and printed the same figures. Its output is
-doc/records/crossings.txt, which the datasheet reads. No row was missed. The
-worst figure of each row:
+moves only the transistors and passives. The 41 runs took 427 s on six
+threads, none failed, and no row was missed. Its output is
+doc/records/crossings.txt, which the datasheet reads. A first run on the same
+tree stopped the latch bench at ff_cold (timestep too small, see Design
+failures); the bench now damps its trapezoidal integration, and the whole
+run above followed. Against the record before the bias filter's resistor
+went from 50 to 5 kOhm (commit e88f719), the phase margin fell by about
+1 degree at every crossing and the THD improved by 3 to 4 dB; the other
+rows' figures moved by less than 0.2 %. The worst figure of each row:
 
 .. list-table::
    :header-rows: 1
@@ -224,11 +311,11 @@ worst figure of each row:
      - ff_low
    * - unity-gain frequency
      - 10 MHz or more
-     - 16.88 MHz
+     - 16.90 MHz
      - ss_hot
    * - phase margin
      - 55 deg or more
-     - 60.14 deg
+     - 59.08 deg
      - ff_cold
    * - input noise at 100 kHz
      - 30 nV/rtHz or less
@@ -252,12 +339,12 @@ worst figure of each row:
      - ff_cold
    * - THD, 1.6 Vpp at 100 kHz
      - -60 dBc or less
-     - -71.05 dBc
+     - -74.85 dBc
      - ss_hot
    * - THD bench amplitude
      - 1.56 to 1.64 Vpp
-     - 1.596 Vpp
-     - ss_hot, ff_wcs
+     - 1.595 Vpp
+     - ff_low, ff_cold, ss_bcs
    * - DAC cascode VSD
      - 0.25 V or more
      - 0.339 V
@@ -290,10 +377,13 @@ floor that the decide window's integration gain needs, and ff_wcs reads
 Device-level records
 --------------------
 
-``make records`` at commit 730d963 on 2026-12-25, on the schematic (these
-benches probe devices inside ota_core, which the flat extraction renumbers).
-It runs the operating_point and noise_shares benches of tb/records.toml at tt,
-ss and ff, 7 s on three threads.
+``make records`` at commit 58f7bd3 on 2026-12-25 (uncommitted changes in
+documents, the pending list and .ci/run), on the schematic (these benches probe devices inside
+ota_core, which the flat extraction renumbers). It runs the operating_point
+and noise_shares benches of tb/records.toml at tt, ss and ff, 3 s on six
+threads. Every figure below read the same as in the record at commit 730d963,
+before the bias filter's resistor went from 50 to 5 kOhm, which carries no
+DC current.
 
 .. list-table::
    :header-rows: 1

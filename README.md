@@ -84,13 +84,15 @@ the routed logic. `doc/datasheet.md` lists every row with its typical figure.
 | code error at k + 0.7 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
 | fitted unity-gain frequency (project) | >= 16 MHz | 20.82 MHz | ss | model |
 
-The noise row is referred to the column source, so it holds the 10 kOhm
-source and the feedback divider as well as the op-amp. The op-amp's own share
-is 13.0 to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
-`doc/long_runs.rst`). Rows marked "project" are the project's own. The
-calibration sweep through the model over +/-15 mV is the one open item of
-`signoff/pending`: below -9.4 mV the model, unlike the transistors, sticks at
-code 47 (`doc/long_runs.rst`).
+The noise row is referred to the column source, so it holds the 10 kOhm source
+and the feedback divider as well as the op-amp. The op-amp's own share is 13.0
+to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
+`doc/long_runs.rst`). Rows marked "project" are the project's own. Nothing
+stands in `signoff/pending`. The long runs outside CI (`doc/long_runs.rst`)
+add the calibration through the fitted model at every offset in +/-15 mV at
+tt, ss and ff, which kept the nearest code or, within 0.02 step of a tie, the
+one beside it, and the calibration on transistors with -14 and +14 mV placed
+at the input at each corner.
 
 The drawn core is 34,703 um2 (DRC clean in the kit's deck, LVS matched by
 netgen):
@@ -114,6 +116,7 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make records` | operating point and noise shares on the schematic at three corners, recorded in `doc/records` |
 | `make model CORNER=tt` | fits the Verilog-A model at that corner from the core's runs and leaves the card and the compiled model in `build/model` |
 | `make cal-sweep CORNER=tt` | the calibration through the fitted model over every offset in +/-15 mV, 0.1 mV apart, with the kept code and the offset left for each |
+| `make cal-wide CORNER=tt` | the whole macro's calibration on transistors with -14 and +14 mV placed in series with S_cp, and the offset left by each |
 | `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
 | `make flow` | the calibration logic through Yosys and the OpenROAD flow at the slow and fast corners |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `make signoff` and the records |
