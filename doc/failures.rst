@@ -66,10 +66,12 @@ integration, which passes at every corner with the same figures.
 
 When the bias filter's resistor went from 50 to 5 kOhm, trapezoidal
 integration stalled the same way at ff and -20 C (``make crossings``, on node
-ibias), and gear now passed there. The bench uses trapezoidal integration
-damped by xmu = 0.4, in place of its default of 0.5, which passed at that
-crossing with the latch offset and kick that gear gave (0.028 mV, 1.114 mV
-on out).
+ibias). Trapezoidal damped by xmu = 0.4 passed there but stalled at ff in the
+CI run of commit 83661d7, which failed on it. Each method was then run on
+the bench at tt, ss, ff and the five crossings that run it: gear passed at
+all nine, plain trapezoidal stalled at ff_cold and the damped one at ff. The
+bench uses gear again; its latch offsets and kicks differ from the
+trapezoidal ones by at most 0.003 mV where both ran.
 
 Logic outputs low through the operating point
 ---------------------------------------------

@@ -33,10 +33,10 @@ xdown dvdd 0 q decision level_down
 xdecision_buffer decision_buffered decision dvdd 0 sg13g2_buf_1
 cdecision decision_buffered 0 5f
 
-* at ff and -20 C gear stalled at a clock edge (timestep too small) with the bias
-* filter at 50 kohm, and plain trapezoidal with it at 5 kohm; trapezoidal damped
-* by xmu below its default of 0.5 passes with it at 5 kohm
-.option method=trap xmu=0.4 reltol=1e-4
+* with the bias filter at 5 kohm, trapezoidal integration stalls at a clock edge
+* (timestep too small) at ff and -20 C, and damped by xmu = 0.4 at ff; gear
+* passed at tt, ss, ff and the five crossings that run this bench
+.option method=gear reltol=1e-4
 
 .control
 save v(avdd) v(inp) v(inm) v(clk) v(q) v(out_source) v(vcm_source) i(vlatch)
