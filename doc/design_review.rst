@@ -98,8 +98,8 @@ Plan review
      - Faults aim at the short benches.
      - Each bench's time is printed by the CI run. Five faults run in CI:
        one on a short thd bench, one on the rules bench, one on model_fit,
-       two on the logic and rounding benches (208 s in the CI run of
-       8e1dc8d).
+       two on the logic and rounding benches (210 s in the CI run of
+       37ad5d5).
 
 Second reading
 --------------
@@ -256,8 +256,8 @@ Review of the first cut
      - minor
      - ``make signoff`` starts every configuration at once, the analog ones
        with two threads, and prints each bench's wall time after the logs.
-     - The CI run of commit 8e1dc8d in the README: 1,547 s on eight cores,
-       the drawn core's configuration done in 21 s beside the
+     - The CI run of commit 37ad5d5 in the README: 1,504 s on eight cores,
+       the drawn core's configuration done in 27 s beside the
        simulations, with each bench's time printed.
 
 Model and calibration records

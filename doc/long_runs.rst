@@ -164,7 +164,8 @@ Before the bias filter's resistor went from 50 to 5 kOhm, the same -14 mV
 case at tt, run by hand in the same way, kept a code that left -0.55 mV.
 
 The rounding cases of CI place the offset at 0.3 and 0.7 steps above code 31
-through the same loop. Run alone on the extracted core's fit they kept:
+through the same loop, each case in a process of its own. In the CI run of
+commit 37ad5d5 they kept:
 
 .. list-table::
    :header-rows: 1
@@ -175,22 +176,22 @@ through the same loop. Run alone on the extracted core's fit they kept:
      - kept at k + 0.7
    * - tt
      - 0.576 mV
-     - 31 (-0.172 mV left)
-     - 32 (+0.172 mV left)
+     - 31 (-0.173 mV left)
+     - 32 (+0.173 mV left)
    * - ss
      - 0.546 mV
-     - 31 (-0.163 mV left)
-     - 32 (+0.163 mV left)
+     - 31 (-0.164 mV left)
+     - 32 (+0.164 mV left)
    * - ff
      - 0.622 mV
      - 31 (-0.186 mV left)
-     - 32 (+0.186 mV left)
+     - 32 (+0.187 mV left)
 
 Model against the transistors
 -----------------------------
 
-The model bench run alone at each corner, fitted from the extracted core,
-before CI ran it:
+The model bench in the CI run of commit 37ad5d5, fitted from the extracted
+core at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -198,36 +199,45 @@ before CI ran it:
    * - corner
      - fitted UGF
      - core UGF
+     - THD, model
+     - THD, core
      - THD difference
      - model SFDR
      - CPU time, transistors over model
    * - tt
-     - 21.31 MHz
-     - 20.96 MHz
-     - 3.19 dB
-     - 75.9 dB
-     - 7.0
-   * - ss
-     - 20.82 MHz
-     - 20.50 MHz
-     - 3.53 dB
-     - 75.3 dB
-     - 6.8
-   * - ff
-     - 21.36 MHz
+     - 21.19 MHz
      - 20.98 MHz
-     - 2.83 dB
-     - 76.5 dB
-     - 6.9
+     - -76.11 dBc
+     - -76.18 dBc
+     - 0.07 dB
+     - 76.1 dB
+     - 7.7
+   * - ss
+     - 20.68 MHz
+     - 20.52 MHz
+     - -75.41 dBc
+     - -75.52 dBc
+     - 0.11 dB
+     - 75.5 dB
+     - 8.3
+   * - ff
+     - 21.23 MHz
+     - 21.00 MHz
+     - -76.69 dBc
+     - -76.68 dBc
+     - 0.00 dB
+     - 76.7 dB
+     - 7.4
 
-The model reads about 3 dB less distortion than the core (-75.9 against
--72.7 dBc at tt), within the 4 dB of row model_agreement but close to it. The
-core's HD2 at 100 kHz comes from gm1 moving with the input common mode; the
-fit reads that slope from gm1 at 1.2, 1.6 and 2.0 V (about 0.08 per volt),
-and a slope of 0.12 per volt set by hand matched tt exactly, so the fit
-understates it. The model bench keeps the kit's switches, divider, latch and
-bias mirror around the model, which is why it runs only about seven times
-faster than the transistors.
+Before the bias filter's resistor went from 50 to 5 kOhm, the model read
+about 3 dB less distortion than the core (2.83 to 3.53 dB over the corners,
+-75.9 against -72.7 dBc at tt), and a larger slope of gm1 against the input
+common mode, set by hand, had matched it. The extra second harmonic was the
+output's kick on nbias (Design failures), which the model does not carry;
+with the faster bias filter the core lost it, and the model, with its fitted
+slope, agrees within 0.11 dB. The model bench keeps the kit's switches, divider, latch and bias
+mirror around the model, which is why it runs only about eight times faster
+than the transistors.
 
 Crossings
 ---------
@@ -292,8 +302,11 @@ moves only the transistors and passives. The 41 runs took 427 s on six
 threads, none failed, and no row was missed. Its output is
 doc/records/crossings.txt, which the datasheet reads. A first run on the same
 tree stopped the latch bench at ff_cold (timestep too small, see Design
-failures); the bench now damps its trapezoidal integration, and the whole
-run above followed. Against the record before the bias filter's resistor
+failures), and the whole run above followed with the latch bench's
+trapezoidal integration damped by xmu = 0.4. That stalled at ff in CI, so
+the bench now uses gear; run with gear at the five crossings, its latch
+offsets matched the record and its kicks on vcm differed by at most
+0.002 mV. Against the record before the bias filter's resistor
 went from 50 to 5 kOhm (commit e88f719), the phase margin fell by about
 1 degree at every crossing and the THD improved by 3 to 4 dB; the other
 rows' figures moved by less than 0.2 %. The worst figure of each row:

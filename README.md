@@ -35,8 +35,8 @@ cells around it from their schematics. signoff's own tables call every
 simulated row "met on the schematic", because the cells around the core stay
 schematic; each run's `cells.spice` holds the extracted core.
 
-The figures below come from the CI run of commit 8e1dc8d on 2026-12-25
-(`.ci/run` on a clean clone, 1,547 s wall on eight cores), whose verdicts were
+The figures below come from the CI run of commit 37ad5d5 on 2026-12-25
+(`.ci/run` on a clean clone, 1,504 s wall on eight cores), whose verdicts were
 SIGNOFF PASS for both configurations. Worst is the corner or mismatch sample
 nearest the limit. The netlist column says what was simulated: the extracted
 core (with the other cells from their schematics), the drawn core's GDS, the
@@ -47,22 +47,22 @@ the routed logic. `doc/datasheet.md` lists every row with its typical figure.
 | --- | --- | --- | --- | --- |
 | loop sign (+1 when + raises out) | >= 1 | 1  | tt | extracted core |
 | open-loop DC gain | >= 70 dB | 76.57 dB | ff | extracted core |
-| unity-gain frequency | >= 10 MHz | 20.52 MHz | ss | extracted core |
-| phase margin, gain of two | >= 55 deg | 62.34 deg | ff | extracted core |
-| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -71.66 dBc | ss | extracted core |
-| THD stretch | <= -70 dBc | -72.69 dBc | tt | extracted core |
-| offset after calibration, 10 seeds a corner | <= 0.6 mV | 0.3255 mV | ff sample 9 | extracted core |
+| unity-gain frequency | >= 10 MHz | 20.54 MHz | ss | extracted core |
+| phase margin, gain of two | >= 55 deg | 61.24 deg | ff | extracted core |
+| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.52 dBc | ss | extracted core |
+| THD stretch | <= -70 dBc | -76.18 dBc | tt | extracted core |
+| offset after calibration, 10 seeds a corner | <= 0.6 mV | 0.2689 mV | ss sample 4 | extracted core |
 | offset before trim, sigma | none | 1.205 mV | tt, sigma of 10 samples | extracted core |
 | trim range, shorter side | >= 15 mV | 16.91 mV | ss | extracted core |
 | cycles from reset release to code fixed | <= 64 | 63  | tt, ss, ff alike | extracted core |
 | input noise at 100 kHz | <= 30 nV/rtHz | 24.82 nV/rtHz | ff | extracted core |
-| power | <= 3 mW | 1.73 mW | tt | extracted core |
+| power | <= 3 mW | 1.729 mW | tt | extracted core |
 | lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9164 V | ss temp=-20 vdd=3.0 | extracted core |
 | highest input common mode, 3.0 V, -20 C | >= 2 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted core |
-| whole macro at tt, calibration then sine | <= -60 dBc | -72.69 dBc | tt | extracted core |
-| whole macro at every corner | <= -60 dBc | -71.66 dBc | ss | extracted core |
-| model THD against the transistors | <= 4 dB | 3.529 dB | ss | model |
-| model SFDR, 4096 points (stretch) | >= 72 dB | 75.93 dB | tt | model |
+| whole macro at tt, calibration then sine | <= -60 dBc | -76.18 dBc | tt | extracted core |
+| whole macro at every corner | <= -60 dBc | -75.52 dBc | ss | extracted core |
+| model THD against the transistors | <= 4 dB | 0.1062 dB | ss | model |
+| model SFDR, 4096 points (stretch) | >= 72 dB | 76.15 dB | tt | model |
 | logic bench failures | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | outputs unknown after reset | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | setup slack, slow and fast, 5 % derate | >= 0 ns | 78.32 ns | slow and fast | routed logic |
@@ -71,18 +71,18 @@ the routed logic. `doc/datasheet.md` lists every row with its typical figure.
 | rounding move over one step (project) | >= 0.35 and <= 0.65 | 0.4907  | ss | extracted core |
 | make-before-break at the switch gates (project) | >= 50 ns | 101.6 ns | ff sample 2 | extracted core |
 | sampling latch offset with kickback (project) | >= -0.5 and <= 0.5 mV | 0.052 mV | ss | extracted core |
-| kick on vcm after a strobe edge (project) | <= 5 mV | 1.793 mV | ff | extracted core |
+| kick on vcm after a strobe edge (project) | <= 5 mV | 1.794 mV | ff | extracted core |
 | output amplitude, THD bench (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted core |
 | output amplitude, whole macro (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted core |
 | DAC cascode VSD (project) | >= 0.25 V | 0.339 V | ff | extracted core |
 | DAC source VSD (project) | >= 0.25 V | 0.3013 V | ss | extracted core |
-| macro output drift between record periods (project) | <= 0.08 mV | 0.01059 mV | ss | extracted core |
+| macro output drift between record periods (project) | <= 0.08 mV | 0.0106 mV | ss | extracted core |
 | LU.b, N+ to nearest substrate tie (project) | <= 20 um | 8.275 um | one layout | drawn core |
 | spaces beside wide metal under rule (project) | <= 0 | 0  | one layout | drawn core |
 | smallest margin beside wide metal (project) | >= 0 um | 0.06 um | one layout | drawn core |
 | code error at k + 0.3 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
 | code error at k + 0.7 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
-| fitted unity-gain frequency (project) | >= 16 MHz | 20.82 MHz | ss | model |
+| fitted unity-gain frequency (project) | >= 16 MHz | 20.68 MHz | ss | model |
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
 and the feedback divider as well as the op-amp. The op-amp's own share is 13.0

@@ -10,7 +10,7 @@ the inputs are tied to vcm, a sampling latch reads the sign of the output, and
 a successive-approximation search in 1.2 V logic sets a 6-bit current DAC at
 the first stage's mirror nodes within 64 cycles of a 10 MHz clock.
 
-The figures below come from the signoff run of commit 8e1dc8d on 2026-12-25 and from the records
+The figures below come from the signoff run of commit 37ad5d5 on 2026-12-25 and from the records
 named beside each table. The op-amp core (both stages, Cc, Rz and the trim
 DAC) is simulated from its drawn and extracted layout (capacitance only), and
 the cells around it (bias mirror, feedback network, switches, sampling latch,
@@ -55,22 +55,22 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | open-loop sign, +1 where the + input raises the output | >= 1  | 1 | tt | 1 | 1 | 1 | extracted core |
 | open-loop DC gain into 2 pF and the feedback network | >= 70 dB | 76.57 | ff | 77.05 | 76.57 | 77.09 | extracted core |
-| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 20.52 | ss | 20.99 | 20.52 | 21.01 | extracted core |
-| phase margin of the gain-of-two loop | >= 55 deg | 62.34 | ff | 63.38 | 62.34 | 64.44 | extracted core |
-| THD at 1.6 Vpp output and 100 kHz | <= -60 dBc | -71.66 | ss | -72.69 | -73.64 | -71.66 | extracted core |
-| THD at 1.6 Vpp output and 100 kHz, stretch | <= -70 dBc | -72.69 | tt | -72.69 | -72.69 | -72.69 | extracted core |
-| input offset after calibration, magnitude, every seed | <= 0.6 mV | 0.3255 | ff sample 9 | -0.2922 to 0.1746 | -0.2939 | 0.3255 | extracted core |
+| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 20.54 | ss | 21.01 | 20.54 | 21.03 | extracted core |
+| phase margin of the gain-of-two loop | >= 55 deg | 61.24 | ff | 62.36 | 61.24 | 63.51 | extracted core |
+| THD at 1.6 Vpp output and 100 kHz | <= -60 dBc | -75.52 | ss | -76.18 | -76.68 | -75.52 | extracted core |
+| THD at 1.6 Vpp output and 100 kHz, stretch | <= -70 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted core |
+| input offset after calibration, magnitude, every seed | <= 0.6 mV | 0.2689 | ss sample 4 | -0.2926 to 0.1745 | -0.3178 | 0.2689 | extracted core |
 | spread of the input offset before trim (stretch) | none  | 1.205 | tt, sigma of 10 samples | 1.205 | 1.2 | 1.213 | extracted core |
 | smaller of the two trim excursions from mid-scale | >= 15 mV | 16.91 | ss | 17.84 | 16.91 | 19.27 | extracted core |
 | clock cycles from reset release until the code is fixed | <= 64  | 63 | tt | 63 | 63 | 63 | extracted core |
-| input noise at 100 kHz, referred to the column source | <= 30 nV/rtHz | 24.82 | ff | 23.07 | 21.67 | 24.82 | extracted core |
-| power from every supply and the bias input | <= 3 mW | 1.73 | tt | 1.73 | 1.73 | 1.73 | extracted core |
+| input noise at 100 kHz, referred to the column source | <= 30 nV/rtHz | 24.82 | ff | 23.07 | 21.66 | 24.82 | extracted core |
+| power from every supply and the bias input | <= 3 mW | 1.729 | tt | 1.729 | 1.729 | 1.729 | extracted core |
 | lowest input common mode, at 3.0 V and -20 C | <= 1.2 V | 0.9164 | ss temp=-20 vdd=3.0 | 0.8674 | 0.8163 | 0.9164 | extracted core |
 | highest input common mode, at 3.0 V and -20 C | >= 2.0 V | 2.87 | ss temp=-20 vdd=3.0 | 2.88 | 2.87 | 2.89 | extracted core |
-| whole macro, calibration then 1.6 Vpp at 100 kHz | <= -60 dBc | -72.69 | tt | -72.69 | -72.69 | -72.69 | extracted core |
-| whole macro, calibration then 1.6 Vpp at 100 kHz, every corner | <= -60 dBc | -71.66 | ss | -72.69 | -73.64 | -71.66 | extracted core |
-| model THD against the transistors, same corner | <= 4 dB | 3.529 | ss | 3.194 | 2.826 | 3.529 | model, fitted from the extracted core |
-| SFDR of the model over a 4096-point coherent record (stretch) | >= 72 dB | 75.93 | tt | 75.93 | 75.93 | 75.93 | model, fitted from the extracted core |
+| whole macro, calibration then 1.6 Vpp at 100 kHz | <= -60 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted core |
+| whole macro, calibration then 1.6 Vpp at 100 kHz, every corner | <= -60 dBc | -75.52 | ss | -76.18 | -76.68 | -75.52 | extracted core |
+| model THD against the transistors, same corner | <= 4 dB | 0.1062 | ss | 0.07491 | 0.002627 | 0.1062 | model, fitted from the extracted core |
+| SFDR of the model over a 4096-point coherent record (stretch) | >= 72 dB | 76.15 | tt | 76.15 | 76.15 | 76.15 | model, fitted from the extracted core |
 | failed checks of the self-checking logic bench | <= 0  | 0 | tt | 0 | 0 | 0 | RTL in Icarus |
 | outputs unknown after reset | <= 0  | 0 | tt | 0 | 0 | 0 | RTL in Icarus |
 | worst setup slack of the routed logic, slow and fast corners | >= 0 ns | 78.32 | tt | 78.32 | 78.32 | 78.32 | routed logic |
@@ -79,7 +79,7 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | rounding move over one code step; both shift the offset the same way | >= 0.35 and <= 0.65  | 0.4907 | ss | 0.4913 | 0.4907 | 0.4921 | extracted core |
 | time that S_cn is closed before S_fb opens, at the switch gates, every decide edge | >= 50 ns | 101.6 | ff sample 2 | 101.9 to 102 | 101.6 | 103.1 | extracted core |
 | sampling latch offset with kickback at the operating point, out near vcm | >= -0.5 and <= 0.5 mV | 0.052 | ss | 0.049 | 0.028 | 0.052 | extracted core |
-| largest vcm excursion in the 20 ns after a strobe edge | <= 5 mV | 1.793 | ff | 1.196 | 0.759 | 1.793 | extracted core |
+| largest vcm excursion in the 20 ns after a strobe edge | <= 5 mV | 1.794 | ff | 1.196 | 0.759 | 1.794 | extracted core |
 | output amplitude of the THD bench; the THD rows stand for 1.6 Vpp out, a gain of two within 2.5 % | >= 1.56 and <= 1.64 Vpp | 1.595 | ff | 1.596 | 1.595 | 1.596 | extracted core |
 | output amplitude of the whole macro after calibration; the THD rows stand for 1.6 Vpp out, a gain of two within 2.5 % | >= 1.56 and <= 1.64 Vpp | 1.595 | ff | 1.596 | 1.595 | 1.596 | extracted core |
 | smallest VSD of the trim DAC's cascodes and the bias reference's cascode at codes 0, 32, 33 and 63; their saturation voltage is at most 0.16 V | >= 0.25 V | 0.339 | ff | 0.4791 | 0.339 | 0.5982 | extracted core |
@@ -89,8 +89,8 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | smallest space beside wide metal less the space that its rule requires, drawn core | >= 0 um | 0.06 | tt | 0.06 | 0.06 | 0.06 | drawn core (GDS) |
 | codes between the kept code and the nearest, offset 0.3 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted core |
 | codes between the kept code and the nearest, offset 0.7 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted core |
-| unity-gain frequency of the fitted model's open loop into 2 pF and the feedback network | >= 16 MHz | 20.82 | ss | 21.31 | 20.82 | 21.36 | model, fitted from the extracted core |
-| largest change of the output from the first period of the THD record to the second, a tenth of a -60 dBc harmonic | <= 0.08 mV | 0.01059 | ss | 0.003421 | 0.0008296 | 0.01059 | extracted core |
+| unity-gain frequency of the fitted model's open loop into 2 pF and the feedback network | >= 16 MHz | 20.68 | ss | 21.19 | 20.68 | 21.23 | model, fitted from the extracted core |
+| largest change of the output from the first period of the THD record to the second, a tenth of a -60 dBc harmonic | <= 0.08 mV | 0.0106 | ss | 0.003421 | 0.0008298 | 0.0106 | extracted core |
 
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
@@ -113,7 +113,7 @@ fixed code (macro bench, extracted core):
 
 ![calibration](datasheet_calibration.png)
 
-Input offset before and after trim over mismatch seeds at tt (make cal-mc at e88f719-dirty on 2026-12-25, 20 seeds):
+Input offset before and after trim over mismatch seeds at tt (make cal-mc at 58f7bd3-dirty on 2026-12-25, 20 seeds):
 
 ![offset before and after trim](datasheet_offset.png)
 
@@ -130,7 +130,7 @@ The first stage is sized in this order: the unity-gain frequency into the load
 gives gm1, the current budget gives gm/ID and W/L, and L is the larger of the
 length for gain and the length that keeps the pair's flicker noise low at
 100 kHz. The pair is 80 um by 1.2 um a side at 30 uA. Figures from
-make records at 7c43930-dirty on 2026-12-25, schematic:
+make records at 58f7bd3-dirty on 2026-12-25, schematic:
 
 | step | unit | tt | ss | ff | note |
 | --- | --- | --- | --- | --- | --- |
@@ -165,16 +165,16 @@ the macro is powered at that supply.
 ## Crossings
 
 The block benches also ran once at crossings of the ranges beyond the three
-corners (make crossings at e88f719-dirty on 2026-12-25, extracted core), and every row was met. The
+corners (make crossings at 58f7bd3-dirty on 2026-12-25, extracted core), and every row was met. The
 crossings are listed in the records of long runs; the inputrange bench runs at
 3.0 V and -20 C at each, and the shifters bench alone runs at ss_wide:
 
 | crossing | DC gain (dB) | UGF (MHz) | PM (deg) | noise (nV/rtHz) | THD (dBc) | trim range (mV) | ICM low (V) | ICM high (V) | latch offset (mV) | shifter delay (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_hot | 76.53 | 16.88 | 66.28 | 26.42 | -71.05 | 18.97 | 0.9164 | 2.87 | 0.051 | 3.7 |
-| ff_low | 75.97 | 20.9 | 62.21 | 24.95 | -73.58 | 18.42 | 0.8163 | 2.89 | 0.028 | 2.097 |
-| ff_cold | 77.34 | 25.67 | 60.14 | 20.35 | -74.47 | 17.36 | 0.8163 | 2.89 | 0.028 | 1.496 |
-| ss_bcs | 76.5 | 24.12 | 61.43 | 21.02 | -74.1 | 16.91 | 0.9164 | 2.87 | 0.031 | 3.458 |
-| ff_wcs | 77.23 | 17.88 | 65.29 | 25.6 | -71.18 | 19.27 | 0.8163 | 2.89 | 0.068 | 1.94 |
+| ss_hot | 76.53 | 16.9 | 65.31 | 26.42 | -74.85 | 18.97 | 0.9164 | 2.87 | 0.051 | 3.7 |
+| ff_low | 75.97 | 20.92 | 61.1 | 24.95 | -76.87 | 18.42 | 0.8163 | 2.89 | 0.028 | 2.097 |
+| ff_cold | 77.34 | 25.69 | 59.08 | 20.35 | -77.66 | 17.36 | 0.8163 | 2.89 | 0.028 | 1.496 |
+| ss_bcs | 76.5 | 24.14 | 60.35 | 21.02 | -77.21 | 16.91 | 0.9164 | 2.87 | 0.031 | 3.458 |
+| ff_wcs | 77.23 | 17.9 | 64.34 | 25.6 | -75.03 | 19.27 | 0.8163 | 2.89 | 0.068 | 1.94 |
 | ss_wide |  |  |  |  |  |  |  |  |  | 3.46 |
 
