@@ -4,7 +4,7 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check
+.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check clean-tree
 all: netlist cosim
 
 include mk/cosim.mk
@@ -18,34 +18,48 @@ xschem/trim_dac.sch: xschem/trim_dac.tcl
 netlist: xschem/trim_dac.sch
 	tclsh scripts/netlist.tcl $(CELLS)
 
-# ota_core drawn by one Magic script from its three leaf netlists, and the
-# schematic that LVS compares it with
+# every drawn block by one Magic script of its own, each in a folder of its
+# own under build/layout, since a block loads any .mag left beside it; the GDS
+# lands in build/layout. ota_core is drawn from its three leaf netlists and
+# compared with their concatenation.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := ota_stage1 ota_stage2 trim_dac
+LEAVES := feedback_network input_switch bias_mirror sampling_latch level_up level_down
+DRAWN := ota_core $(filter $(LEAVES),$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_GDS := $(DRAWN:%=build/layout/%.gds)
 
-# the blocks load any .mag left in the folder, so it starts empty
-layout: netlist
-	rm -rf build/layout
+layout: $(LAYOUT_GDS) build/layout/ota_core.spice
+
+build/layout/ota_core.spice: netlist spice/ota_core.spice
 	mkdir -p build/layout
-	cat $(CORE_LEAVES:%=build/xschem/%.spice) spice/ota_core.spice > build/layout/ota_core.spice
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/ota_core.tcl) \
+	cat $(CORE_LEAVES:%=build/xschem/%.spice) spice/ota_core.spice > $@
+
+build/layout/%.gds: netlist layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/$*.tcl) \
 	    </dev/null >magic.log 2>&1 || { tail -n 30 magic.log >&2; exit 1; }
-	test -s build/layout/ota_core.gds
+	test -s build/layout/$*/$*.gds
+	cp build/layout/$*/$*.gds $@
 
 # the two rules of the kit that its deck leaves to the project, LU.b and the
-# space beside wide metal, measured on the drawn core (rows of the rules bench)
+# space beside wide metal, measured on every drawn block (rows of the rules bench)
 PYTHON_EXE ?= /opt/eda/bin/python3
 rules: layout
-	$(PYTHON_EXE) tools/layout_rules.py build/layout/ota_core.gds ota_core
+	$(PYTHON_EXE) tools/layout_rules.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds $(cell))
 
-# the picture of the drawn core in the README and the datasheet, committed
+# the pictures of the drawn core and of the drawn leaves on one sheet, in the
+# README and the datasheet, committed
 LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_core.gds $(LYP) doc/ota_core.png
+	$(PYTHON_EXE) scripts/layout_sheet.py $(LYP) doc/leaves.png $(LEAVES:%=build/layout/%.gds)
 
-# extraction, then the op-amp benches at tt on it beside the schematic
+# extraction of every drawn block into build/extracted, then each block's own
+# row on its extraction beside its schematic, and the core's open-loop
+# figures in the macro
 pex: layout cosim
-	signoff extract signoff/ota_core.toml ota_core
+	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	tclsh scripts/pex_compare.tcl
 
 # one bench at one corner, with vdd and temp moved when given
@@ -62,7 +76,7 @@ check-seeds:
 	@case "$(SEEDS)" in ''|*[!0-9]*|0) \
 	  echo "error: SEEDS=$(SEEDS) must be a whole number of at least 1" >&2; exit 2;; esac
 
-cal-mc: check-corner check-seeds all
+cal-mc: clean-tree check-corner check-seeds all
 	signoff sim $(CONFIG) calibrate --corner $(CORNER) --samples $(SEEDS) $(AT) --out build/cal-mc
 	mkdir -p doc/records
 	tclsh scripts/cal_table.tcl build/cal-mc > build/cal-mc/table.txt; status=$$?; \
@@ -76,10 +90,17 @@ CROSSING_BENCHES := openloop loop noise inputrange trim thd latch shifters
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES))) ss_wide.shifters
 CROSSING_JOBS ?= 6
 
-# a record for the datasheet: the output, under a line that names the run
-RECORD = { echo "\# make $@ at $$(git describe --always --dirty) on $$(date -u +%F), $(1)"; cat $(2); } > doc/records/$(3)
+# a record for the datasheet: the output, under a line that names the run's
+# commit; the targets that write one refuse a tree with uncommitted changes,
+# since a record must name a tree that can be checked out again
+RECORD = { echo "\# make $@ at $$(git rev-parse --short HEAD) on $$(date -u +%F), $(1)"; cat $(2); } > doc/records/$(3)
 
-crossings: layout
+clean-tree:
+	@if [ -n "$$(git status --porcelain -- . ':!doc/records')" ]; then \
+	    echo "error: make $(MAKECMDGOALS) writes a record and needs a committed tree; git status shows changes" >&2; \
+	    git status --short -- . ':!doc/records' >&2; exit 2; fi
+
+crossings: clean-tree layout
 	mkdir -p build doc/records
 	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS) \
 	    > build/crossings.txt; status=$$?; cat build/crossings.txt; \
@@ -89,7 +110,7 @@ crossings: layout
 # the three corners, outside CI
 RECORD_RUNS := $(foreach corner,$(CORNERS),$(corner).operating_point $(corner).noise_shares)
 
-records: layout
+records: clean-tree layout
 	mkdir -p build doc/records
 	tclsh scripts/sims.tcl 6 tb/records.toml build/records --schematic $(RECORD_RUNS) \
 	    > build/records.txt; status=$$?; cat build/records.txt; \

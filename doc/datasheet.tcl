@@ -51,6 +51,14 @@ proc figures {folder} {
     return $result
 }
 
+# every figure in the datasheet to four significant digits
+proc sig4 {value} {
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format %.4g $value]
+}
+
 proc figure {folder name} {
     set values [figures $folder]
     if {![dict exists $values $name]} {
@@ -111,14 +119,24 @@ proc rows {path} {
     return $rows
 }
 
-# netlist that each bench ran; ota_core is the listed cell with its layout
+# where the rows of a bench with no corner were judged, as the README names it
+proc place_of {bench where} {
+    switch -- $bench {
+        logic {return "no corner (Icarus)"}
+        flow {return "slow and fast"}
+        rules {return "no corner (one layout)"}
+        default {return $where}
+    }
+}
+
+# netlist that each bench ran; every analog block is listed with its layout
 proc netlist_of {bench} {
     switch -- $bench {
-        rules {return "drawn core (GDS)"}
-        model_fit - model - rounding {return "model, fitted from the extracted core"}
+        rules {return "drawn blocks (GDS)"}
+        model_fit - model - rounding {return "model, fitted from the extracted blocks"}
         logic {return "RTL in Icarus"}
         flow {return "routed logic"}
-        default {return "extracted core"}
+        default {return "extracted blocks"}
     }
 }
 
@@ -183,15 +201,16 @@ foreach {name keys} $limits {
             if {abs($v - $middle) > abs([lindex $worst 1] - $middle)} {set worst $entry}
         }
     }
+    set cornerless [expr {[place_of $bench tt] ne "tt"}]
     set typical [lmap entry $runs {
-        expr {[string match tt* [lindex $entry 0]] ? [format %.4g [lindex $entry 1]] : [continue]}
+        expr {$cornerless || [string match tt* [lindex $entry 0]] ? [sig4 [lindex $entry 1]] : [continue]}
     }]
     set typical [lsort -unique -real $typical]
     if {[llength $typical] > 1} {
         set typical "[lindex $typical 0] to [lindex $typical end]"
     }
     append table [format "| %s | %s %s | %.4g | %s | %s | %.4g | %.4g | %s |\n" \
-        $about [join $limit { and }] $unit [lindex $worst 1] [lindex $worst 0] \
+        $about [join $limit { and }] $unit [lindex $worst 1] [place_of $bench [lindex $worst 0]] \
         $typical $least $greatest [netlist_of $bench]]
 }
 
@@ -349,7 +368,7 @@ foreach corner {tt ss ff} {
     }
     foreach word $words {
         lassign [split $word =] name value
-        set op($corner,$name) $value
+        set op($corner,$name) [sig4 $value]
     }
 }
 set steps {
@@ -388,7 +407,7 @@ foreach line [split $crossings \n] {
         foreach word $words {
             lassign [split $word =] name value
             if {[dict exists $columns $name]} {
-                set cross($corner,$name) "$value[expr {$verdict eq "ok" ? "" : " *"}]"
+                set cross($corner,$name) "[sig4 $value][expr {$verdict eq "ok" ? "" : " *"}]"
             }
         }
     }
@@ -408,17 +427,39 @@ foreach corner $names {
     append crossing_table "\n"
 }
 
-# core area and the gate exposure at ff
-set area unknown
-if {[file readable [file join $root build signoff ota_core report.json]]} {
-    regexp {"ota_core.area_um2": ([0-9.]+)} [slurp [file join $root build signoff ota_core report.json]] -> area
-    set area [format %.0f $area]
+# drawn blocks: area, instances in the macro and each one's own row, from the
+# block's own signoff run beside the macro's
+package require json
+set block_table "| block | instances | area (um2) | own row | limit | worst | verdict |\n"
+append block_table "| --- | --- | --- | --- | --- | --- | --- |\n"
+set total 0.0
+foreach {block count} {ota_core 1 bias_mirror 1 feedback_network 1 input_switch 4
+        sampling_latch 1 level_up 12 level_down 1} {
+    set report [json::json2dict [slurp [file join [file dirname $run] $block report.json]]]
+    set values [dict get $report figures]
+    if {![dict exists $values $block.area_um2]} {
+        fail "the signoff run of $block printed no area"
+    }
+    set area [dict get $values $block.area_um2]
+    set total [expr {$total + $count * $area}]
+    foreach {name keys} [rows signoff/$block.toml] {
+        if {![dict exists $values spec.$name]} {
+            fail "the signoff run of $block has no figure for its row $name"
+        }
+        set limit {}
+        if {[dict exists $keys min]} {lappend limit ">= [dict get $keys min]"}
+        if {[dict exists $keys max]} {lappend limit "<= [dict get $keys max]"}
+        set unit [expr {[dict exists $keys unit] ? [dict get $keys unit] : ""}]
+        append block_table [format "| %s | %d | %.0f | %s | %s %s | %s | %s |\n" $block $count $area \
+            [dict get $keys about] [join $limit { and }] $unit [sig4 [dict get $values spec.$name]] \
+            [dict get $report verdict]]
+    }
 }
 set gate [format %.2f [figure [file join $spec macro ff] gate_max_v]]
 
 set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
-    @MC_SOURCE@ $mc_source @AREA@ $area @GATE@ $gate @LOW@ $low @HIGH@ $high] $template]
+    @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high]] $template]
 emit [file join $out datasheet.md] $text
 puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, and
 a second reading of the plan against the specification followed. The table
 keeps each failing case that was found, its severity, the fix, and the test or
-run that covers it now. A fix that waits for a part not built yet says so, and
-that part stands in ``signoff/pending``.
+run that covers it now. A fix that waits for a part not built yet says so; a
+part of the specification that is not built yet stands in
+``signoff/pending``.
 
 Plan review
 -----------
@@ -321,3 +322,112 @@ Model and calibration records
      - Every calibration through the model is the only analysis of its
        own ngspice process.
      - the rounding bench in CI and ``make cal-sweep`` run this way.
+
+Work beyond the specification
+-----------------------------
+
+The plan of the work after the specification (every leaf drawn, power-down,
+the rows that a SAR converter's designer reads first, and the assembled
+macro) was reviewed by reading the specification, the plan, the project and
+the sign-off command's help, and the landed core, model, records and
+datasheet were read again after it. Findings 27 to 30 concern the power-down
+mode and the ADC-driver rows, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - In power-down, nbias pulled to vss still joins the bias pin to the
+       pull-down through the 5 kOhm filter, which sinks the whole 10 uA; an
+       opened pin leaves a bench's ideal 10 uA source nowhere to go.
+     - serious
+     - A series switch opens the pin ahead of the diode and the filter, and
+       the power-down benches feed ibias from a kit PMOS mirror off avdd.
+     - Not built yet: the power-down current row, at every corner.
+   * - 28
+     - The logic in d_cosim draws nothing from dvdd, so a power-down
+       current row would miss the clocked logic's 10 uA.
+     - serious
+     - The clock stops at an integrated clock gate in power-down, and the
+       logic's share comes from the flow's netlist as transistors.
+     - Not built yet: the power-down current row with the logic as
+       transistors.
+   * - 29
+     - Power-down straight from the pin can unbias the latch before the
+       last strobe, and a wake decides its first bit before pbias returns.
+     - serious
+     - The logic owns pd, stops the search before it raises the analog
+       power-down, and restarts a search only 64 cycles after a wake or a
+       reset released in power-down.
+     - Not built yet: the logic bench's power-down cases and the wake row.
+   * - 30
+     - A drift row on the macro cannot keep one mismatch sample and its
+       code across temperatures.
+     - serious
+     - A search by .op at 27 C on the op-amp fixture, then .op at -20 and
+       85 C on the same netlist, and 27 C read again at the end.
+     - Not built yet: the drift row, 10 seeds at tt.
+   * - 31
+     - The trimmed offset's row judged one side only: its figure is signed
+       and its limit had only a maximum, so a negative offset of any size
+       passed the row that names a magnitude. The worst trimmed offset was
+       -0.318 mV (ff, sample 9), not the 0.269 mV then printed.
+     - serious
+     - The locked row offset_trimmed has min = -0.6 beside max = 0.6. The
+       datasheet picks the worst of a two-sided row as the value farthest
+       from the middle of its limits.
+     - calibrate bench, row offset_trimmed, 10 seeds at tt, ss and ff in
+       CI; the worst of the CI run is in the README.
+   * - 32
+     - The datasheet and its records cited runs at "58f7bd3-dirty", a tree
+       that cannot be checked out again.
+     - moderate
+     - ``make cal-mc``, ``make crossings`` and ``make records`` refuse a
+       tree with uncommitted changes outside doc/records and name the
+       commit alone.
+     - The three records in doc/records, rerun from a committed tree and
+       named in the datasheet.
+   * - 33
+     - With six more drawn blocks to extract and check, CI would pass its
+       30 minutes: the inputrange bench took 711 to 783 s a corner for
+       about 130 .ac runs, each calibrate sample 367 to 525 s, and the
+       macro bench 1,144 to 1,210 s a corner.
+     - serious
+     - The logic's bridge senses the clock at its pin, where a buffer that
+       loaded nothing analog took half of every co-simulation's time steps;
+       the open-loop gain against the common mode comes from one .dc sweep
+       made at three output levels, checked against one .ac run; the
+       drawn blocks' own configurations run beside the macro's with one
+       thread each, and each configuration's and bench's time is printed.
+       See Design failures, CI time.
+     - The CI run time in the README.
+   * - 34
+     - The datasheet printed the lowest input common mode as 0.916375 V and
+       gave "tt" as the corner of the Icarus, flow and rules rows.
+     - minor
+     - Every figure to four significant digits; those rows say "no corner
+       (Icarus)", "slow and fast" and "no corner (one layout)".
+     - ``make datasheet`` in CI.
+   * - 35
+     - The two decks of ``make cal-wide`` were one deck twice, differing
+       only in the placed offset.
+     - minor
+     - One deck, tb/calwide/wide.sp, with the offset as a parameter that
+       the make target sets to -14 and +14 mV.
+     - ``make cal-wide``.
+   * - 36
+     - The model's rb and cb branch looked inert, with cb = 0.
+     - minor
+     - The branch is fitted from the output admittance at every corner
+       (rb 5.2 to 5.6 kOhm, cb 9.0 to 9.9 pF at ss, tt and ff), and the
+       card carries the fit; its defaults are now the fit at tt, so a card
+       without them still carries it.
+     - model_fit bench at every corner in CI, which prints rb_kohm and
+       cb_pf; tests/model.test recovers a known branch from its
+       admittance.

@@ -268,3 +268,89 @@ two periods of the sine after one of settling, not four, and the calibrate
 bench stops at 9 us in place of 10 us; neither changed a figure at tt. The
 CI run of commit 8e1dc8d then took 1,547 s, with each macro run at about
 555 s.
+
+Drawn leaves
+------------
+
+Divider row with no supply
+  The divider bench was first refused by signoff because its deck never uses
+  {vdd}: the network has no supply, so the deck cannot take one honestly. The
+  row now carries a reason saying that only the resistor corner and the
+  temperature move it.
+
+Bias mirror legs at shared-unit fingers
+  MN0, MN1 and MN2 were first drawn as 1.5 um fingers in one diffusion. LVS
+  matched, but the extracted core's tail current fell from 60.5 to 45.5 uA at
+  tt, because the kit's threshold follows the finger width and MN0 is the
+  12 um finger that every nbias sink copies. 4 by 3 um fingers still cost
+  about 8 % of the tail. Each NMOS is now drawn at its schematic finger width
+  in one row (dummy, MN1, MN0, MN2, dummy), symmetric about the diode, so the
+  legs are not interdigitated with the diode.
+
+Filter and reservoir capacitors clamped by the generator
+  Magic's cap_cmim generator silently draws at most 30 um a side, so the
+  bias filter's 36 um plate and the latch's 32 um vcm reservoir came out
+  smaller than their schematics. Both are now four equal units in the
+  schematic and the layout (18 um and 15.97 um a side).
+
+Upper PMOS row of the bias mirror placed low
+  stages::measure read the gate pads of the NMOS row inside the new row's
+  box, because the row was first generated at y = 0, which put the row 2.8 um
+  low and broke V1.c and M1.b. The row is now generated clear of the layout
+  and then measured.
+
+Level shifter rules on 0.5 um fingers and short ties
+  On level_up, stages::strip_extend started 0.5 um into the diffusion, which
+  on a 0.5 um finger left 0.115 um to the gate bar (M1.b); an n-tie inside
+  ThickGateOx had 0.35 um of NWell around it where 0.62 um is needed (NW.e1);
+  and rail vias ran past the end of a short tie (V1.c). The shifter now has
+  its own strip extension from the strip's middle, 0.65 um of NWell and a via
+  strip inside each tie's metal1.
+
+Latch offset from its own wiring
+  The first extracted latch read -1.31 mV at tt against +0.05 mV on the
+  schematic, then -3.3 mV after a first repair. The reset wire ran beside
+  latch_b's track (1.79 fF against 0.61 fF between latch_a and set), and the
+  clock track sat above latch_b only (0.78 fF against 0.16 fF); the
+  StrongARM turns roughly 2 mV of offset out of each fF of such imbalance.
+  The SR latch is now split into two mirrored halves, the latch tracks swap
+  levels at the axis, the clock rises on the axis below them, and both
+  crossings go through identical metal2 to metal5 stacks. The extracted latch
+  reads 0.07 to 0.13 mV at tt, ss and ff.
+
+Latch rules
+  The preamplifier's ring had no vias to vss, so LVS found the tail tied
+  through the substrate alone; square 0.3 um via pads were below the metal
+  area rule; and the generator's metal2 pads on the dummy resistors were too
+  small where nothing joined them. Rail vias, 0.5 by 0.3 um pads along their
+  track and extended dummy pads fixed them.
+
+CI time
+-------
+
+Clock input buffer
+  The calibrate samples took about 180 s at tt here and the macro about 10
+  minutes a corner. ngspice's statistics and the time points of one run
+  showed 12,200 of 14,080 accepted points within 5 ns after a clock edge,
+  and a run of the first microsecond, before reset is released, still took
+  about 94 points a clock period. They were spent on the sg13g2_buf_1 that
+  buffered the clock pin into the logic's bridge: every one of its
+  transitions took about 30 steps of 7 to 30 ps, and the buffer loads
+  nothing analog. Loading it with 5 or 20 fF took more points, not fewer.
+  The bridge now senses the clock at the pin: a calibrate run at tt took
+  84 s in place of 175 s, with the same code, overlap and steps, and the
+  macro run 144 s, with THD and amplitude unchanged. reltol 1e-3 in place of
+  1e-4 also halved the run, but was not kept, because the offset that the
+  rows judge is read to a few microvolts.
+
+Input range by one sweep
+  The inputrange bench took about 8 minutes a corner for some 200 .ac runs,
+  each solving its operating point afresh with gmin stepping. The gain now
+  comes from one .dc sweep of the common mode made with out held at 1.575,
+  1.6 and 1.625 V. With vref as the inner sweep, each step back from 1.625
+  to 1.575 V left some points on a false operating point with out near
+  0 V, and tighter tolerances made every point need gmin stepping; with the
+  common mode as the inner sweep every point held its vref. The bench takes
+  20 s, matches the old .ac gains within 0.007 dB at all 231 of their points
+  and the old edges exactly, and fails when a point leaves its vref or the
+  sweep's gain at 1.6 V differs from one .ac run by 0.1 dB.

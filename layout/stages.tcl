@@ -572,3 +572,22 @@ proc stages::gds_real {bytes} {
     set value [expr {($whole & 0x00ffffffffffffff) / double(1 << 56) * pow(16, ($head & 0x7f) - 64)}]
     return [expr {$head & 0x80 ? -$value : $value}]
 }
+
+# tie strip of diffusion, contacts and metal1 centred on y, with via1 up
+# to its rail
+proc stages::tie {diff contact x1 x2 y} {
+    stages::rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    stages::rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    stages::rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.08}] [expr {$x2 - 0.3}] [expr {$y + 0.08}]
+    stages::rect via1 [expr {$x1 + 0.15}] [expr {$y - 0.1}] [expr {$x2 - 0.15}] [expr {$y + 0.1}]
+}
+
+# a strip's metal1 from its middle out to y; strip_extend starts 0.5 um into
+# the diffusion, which on a 0.5 um finger brings it within 0.18 um of the
+# gate bar
+proc stages::strip_middle {device k y} {
+    set x [lindex [dict get $device strips] $k]
+    lassign [dict get $device diff] - y1 - y2
+    set middle [expr {($y1 + $y2) / 2.0}]
+    stages::rect metal1 [expr {$x - 0.13}] [expr {min($y, $middle)}] [expr {$x + 0.13}] [expr {max($y, $middle)}]
+}

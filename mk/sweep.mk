@@ -20,7 +20,7 @@ cal-wide: check-corner all layout
 	grep -q '^xscp vcm_vos inp ' $(CAL_WIDE_DIR)/sibling_ota_vos.spice \
 	    || { echo "error: no S_cp line from vcm to inp in spice/sibling_ota.spice" >&2; exit 1; }
 	rm -rf $(CAL_WIDE_DIR)/$(CORNER)
-	for side in low high; do \
-	    signoff sim tb/calwide/wide.toml calwide_$$side --corner $(CORNER) \
-	        --out $(CAL_WIDE_DIR)/$(CORNER)/$$side || exit 1; \
+	for vos in -0.014 0.014; do \
+	    signoff sim tb/calwide/wide.toml calwide --corner $(CORNER) --at vos=$$vos \
+	        --out $(CAL_WIDE_DIR)/$(CORNER)/vos$$vos || exit 1; \
 	done

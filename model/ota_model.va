@@ -46,9 +46,12 @@ module ota_model(inp, inn, out, avdd, vss, trim);
     parameter real vgs1 = 0.86 from (0:inf);
     parameter real vdsat = 0.1 from (0:inf);
 
-    // the sink's gate, coupled to out and held by the bias filter
-    parameter real rb = 5e3 from (0:inf);
-    parameter real cb = 0 from [0:inf);
+    // the sink's gate, coupled to out and held by the bias filter: a series
+    // rb, cb branch from out, fitted from the output admittance (5.2 to
+    // 5.6 kohm and 9.0 to 9.9 pF at ss, tt and ff); the defaults are the fit
+    // at tt, so that a card without them still carries the branch
+    parameter real rb = 5.3e3 from (0:inf);
+    parameter real cb = 9.5e-12 from [0:inf);
 
     // compensation
     parameter real cc = 3e-12 from (0:inf);

@@ -14,8 +14,8 @@ if {[llength $configs] == 0} {
     exit 1
 }
 
-# a drawn block's run is mostly one thread and ends within a minute or two,
-# so it gets two cores and the simulations keep every core
+# a drawn block's run is mostly one thread and ends within a few minutes, so
+# each gets one core and the macro's simulations keep every core
 proc kind {path} {
     set fd [open $path]
     set text [read $fd]
@@ -38,7 +38,7 @@ close $fd
 set running {}
 foreach path $configs {
     set name [file rootname [file tail $path]]
-    set jobs [expr {[kind $path] eq "analog" ? 2 : $cores}]
+    set jobs [expr {[kind $path] eq "analog" ? 1 : $cores}]
     set log build/signoff/$name.log
     set started [clock seconds]
     set channel [open [list | sh -c "signoff run $path -j $jobs >$log 2>&1; echo \$?"] r]

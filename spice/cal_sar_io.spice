@@ -1,12 +1,13 @@
 .subckt cal_sar_io dvdd vss clk rst_n below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn strobe done
 
 * input buffers
-xclk clk_buf clk dvdd vss sg13g2_buf_1
+* the clock is sensed at the pin: a buffer there loaded nothing analog, yet its
+* two transitions a period took half of every co-simulation's time steps
 xrst_n rst_n_buf rst_n dvdd vss sg13g2_buf_1
 xbelow below_buf below dvdd vss sg13g2_buf_1
 
 * into the logic
-asense [%vd(clk_buf vss) %vd(rst_n_buf vss) %vd(below_buf vss)]
+asense [%vd(clk vss) %vd(rst_n_buf vss) %vd(below_buf vss)]
 + [clk_d rst_n_d below_d] cal_sar_sense
 .model cal_sar_sense adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
 + rise_delay=10p fall_delay=10p

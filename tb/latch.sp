@@ -35,7 +35,8 @@ cdecision decision_buffered 0 5f
 
 * with the bias filter at 5 kohm, trapezoidal integration stalls at a clock edge
 * (timestep too small) at ff and -20 C, and damped by xmu = 0.4 at ff; gear
-* passed at tt, ss, ff and the five crossings that run this bench
+* passed at tt, ss, ff and the five crossings that run this bench, on the
+* schematic and on the extracted latch
 .option method=gear reltol=1e-4
 
 .control

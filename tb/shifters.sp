@@ -63,9 +63,13 @@ echo "up_low_share = $&up_low_share"
 echo "down_high_share = $&down_high_share"
 echo "down_low_share = $&down_low_share"
 
-* worst of both shifters, for the rows
-let delay_ns = max(max(max(up_on_rise_ns, up_on_fall_ns), max(up_onb_rise_ns, up_onb_fall_ns)), max(down_rise_ns, down_fall_ns))
+* worst of each shifter and of both, for the rows
+let up_delay_ns = max(max(up_on_rise_ns, up_on_fall_ns), max(up_onb_rise_ns, up_onb_fall_ns))
+let down_delay_ns = max(down_rise_ns, down_fall_ns)
+let delay_ns = max(up_delay_ns, down_delay_ns)
 let swing_share = min(up_high_share - up_low_share, down_high_share - down_low_share)
+echo "up_delay_ns = $&up_delay_ns"
+echo "down_delay_ns = $&down_delay_ns"
 echo "delay_ns = $&delay_ns"
 echo "swing_share = $&swing_share"
 .endc

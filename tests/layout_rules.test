@@ -180,6 +180,43 @@ test latchup-4 {n+ without a tie fails} -body {
     check lub_no_tie [list n_plus_areas 1 substrate_ties 0 {*}$no_wide]
 } -result {1 {} {layout_rules: N+ active outside NWell but no substrate tie}}
 
+# several layouts
+
+test several-1 {the farthest tie distance is the worst, in both orders} -body {
+    set found {}
+    foreach order {{lub_one_end lub_both_ends} {lub_both_ends lub_one_end}} {
+        lassign [python $script {*}[lmap name $order {file join $scratch $name.gds}]] status output message
+        set figures [figures $output]
+        lappend found $status [dict get $figures lub_distance_um] \
+            [dict get $figures lub_distance_um_lub_one_end] [dict get $figures lub_distance_um_lub_both_ends] \
+            [dict get $figures substrate_ties] $message
+    }
+    set found
+} -result {0 60.000 60.000 18.000 3 {} 0 60.000 60.000 18.000 3 {}}
+
+test several-2 {the smallest margin and the sum of violations, in both orders} -body {
+    set found {}
+    foreach order {{m1_inside m2_outside} {m2_outside m1_inside}} {
+        lassign [python $script {*}[lmap name $order {file join $scratch $name.gds}]] status output message
+        set figures [figures $output]
+        lappend found $status [dict get $figures wide_space_margin_um] \
+            [dict get $figures wide_space_violations] [dict get $figures wide_space_checked] $message
+    }
+    set found
+} -result {0 -0.010 1 1 {} 0 -0.010 1 1 {}}
+
+test several-3 {a layout with no tie among several fails and names its file} -body {
+    lassign [python $script [file join $scratch lub_both_ends.gds] [file join $scratch lub_no_tie.gds]] \
+        status output message
+    list $status [string match "*lub_no_tie.gds: N+ active outside NWell but no substrate tie" $message]
+} -result {1 1}
+
+test several-4 {a named top cell after its file} -body {
+    lassign [python $script [file join $scratch two_tops.gds] other_top [file join $scratch m1_inside.gds]] \
+        status output message
+    list $status [dict get [figures $output] wide_space_violations] $message
+} -result {0 0 {}}
+
 # errors
 
 test error-1 {a missing file fails} -body {
@@ -223,7 +260,7 @@ test error-7 {a layout without cells fails} -body {
 
 test error-8 {no argument fails} -body {
     python $script
-} -result {1 {} {layout_rules: usage: layout_rules.py GDS [TOPCELL]}}
+} -result {1 {} {layout_rules: usage: layout_rules.py GDS [TOPCELL] [GDS [TOPCELL] ...]}}
 
 file delete -force $scratch
 cleanupTests

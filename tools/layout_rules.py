@@ -28,6 +28,7 @@ for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
 WIDE_RULES.append(("TopMetal2", 5.0, 5.0, 50.0))
 
 CIRCLE_POINTS = 256
+USAGE = "usage: layout_rules.py GDS [TOPCELL] [GDS [TOPCELL] ...]"
 
 
 def fail(message):
@@ -85,10 +86,8 @@ def farthest_distance(targets, sources):
     return high
 
 
-def main(arguments):
-    if len(arguments) not in (1, 2):
-        fail("usage: layout_rules.py GDS [TOPCELL]")
-    layout, cell = top_cell(arguments[0], arguments[1] if len(arguments) == 2 else None)
+def measure(path, name):
+    layout, cell = top_cell(path, name)
     dbu = layout.dbu
 
     def to_dbu(microns):
@@ -150,10 +149,66 @@ def main(arguments):
         figures.append(("wide_space_margin_um", f"{min(margins) * dbu:.3f}"))
     figures.append(("wide_space_violations", count(failing)))
 
-    for name, value in figures:
-        print(f"{name} = {value}")
-    if failure:
-        fail(failure)
+    return figures, failure
+
+
+# a GDS and, where it holds more than one top cell, the name of the one to read
+def layouts(arguments):
+    pairs = []
+    for argument in arguments:
+        if argument.endswith(".gds"):
+            pairs.append([argument, None])
+        elif pairs and pairs[-1][1] is None:
+            pairs[-1][1] = argument
+        else:
+            fail(USAGE)
+    if not pairs:
+        fail(USAGE)
+    return pairs
+
+
+# over several layouts: each one's figures under its cell's name, then the
+# farthest distance, the smallest margin and the sums over all of them
+def combined(results):
+    worst = {}
+    for cell, figures, _ in results:
+        for name, value in figures:
+            print(f"{name}_{cell} = {value}")
+            number = float(value)
+            if name == "lub_distance_um":
+                worst[name] = max(worst.get(name, number), number)
+            elif name == "wide_space_margin_um":
+                worst[name] = min(worst.get(name, number), number)
+            else:
+                worst[name] = worst.get(name, 0) + number
+    order = ["n_plus_areas", "substrate_ties", "lub_distance_um", "wide_lines", "wide_pairs",
+             "wide_space_checked", "wide_space_margin_um", "wide_space_violations"]
+    for name in order:
+        if name not in worst:
+            continue
+        value = worst[name]
+        if name.endswith("_um"):
+            print(f"{name} = {value:.3f}")
+        elif name == "wide_space_checked":
+            print(f"{name} = {1 if value else 0}")
+        else:
+            print(f"{name} = {int(value)}")
+
+
+def main(arguments):
+    pairs = layouts(arguments)
+    results = []
+    for path, name in pairs:
+        figures, failure = measure(path, name)
+        results.append((name or os.path.splitext(os.path.basename(path))[0], figures, failure))
+    if len(results) == 1:
+        for name, value in results[0][1]:
+            print(f"{name} = {value}")
+    else:
+        combined(results)
+    for (path, _), (_, _, failure) in zip(pairs, results):
+        if failure:
+            fail(f"{path}: {failure}" if len(pairs) > 1 else failure)
 
 
 if __name__ == "__main__":

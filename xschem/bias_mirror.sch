@@ -21,9 +21,19 @@ T {bias filter, 5 kOhm and 2 pF: kept small, so that the kick from out through t
 sink's gate-drain capacitance dies within the first settle cycle} 40 380 0 0 0.25 0.25 {}
 C {lab_pin.sym} 0 370 0 1 {name=l5 lab=ibias}
 C {lab_pin.sym} 0 430 0 1 {name=l6 lab=nbias}
-C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 400 0 0 {name=C1 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {four 18 um units for one 36 um plate, since the kit's generator draws at most 30 um a side} 240 460 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 370 0 1 {name=l7 lab=nbias}
 C {lab_pin.sym} 300 430 0 1 {name=l8 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 400 400 0 0 {name=C2 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 370 0 1 {name=l29 lab=nbias}
+C {lab_pin.sym} 400 430 0 1 {name=l30 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 500 400 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 370 0 1 {name=l31 lab=nbias}
+C {lab_pin.sym} 500 430 0 1 {name=l32 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 400 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 1 {name=l33 lab=nbias}
+C {lab_pin.sym} 600 430 0 1 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=MN1 l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {3.2 uA into the pbias branch} 460 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 170 0 1 {name=l9 lab=pbias}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {R2 and R1, four 5 kOhm rppd units each, interleaved A B A B in layout so both track} -60 -360 0 0 0.25 0.25 {}
+T {R2 and R1, four 5 kOhm rppd units each, common-centroid A B B A A B B A in layout so both track} -60 -360 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=out}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=fb}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=vcm}
@@ -33,10 +33,3 @@ C {lab_pin.sym} 200 230 0 1 {name=l14 lab=r1c}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1D w=2e-6 l=38.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 170 0 1 {name=l15 lab=r1c}
 C {lab_pin.sym} 300 230 0 1 {name=l16 lab=vcm}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=C1 model=cparasitic C=30f spiceprefix=X}
-T {wire loads} 540 -20 0 0 0.25 0.25 {}
-C {lab_pin.sym} 500 -30 0 1 {name=l17 lab=out}
-C {lab_pin.sym} 500 30 0 1 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 1 {name=l19 lab=fb}
-C {lab_pin.sym} 600 30 0 1 {name=l20 lab=vss}

@@ -20,6 +20,3 @@ C {lab_pin.sym} -20 0 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 20 -30 0 1 {name=l6 lab=y}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 1 {name=l9 lab=y}
-C {lab_pin.sym} 200 -70 0 1 {name=l10 lab=vss}

@@ -7,7 +7,6 @@ E {}
 T {input inverter on dvdd} -240 -340 0 0 0.4 0.4 {}
 T {cross-coupled pair} 160 -340 0 0 0.4 0.4 {}
 T {output buffers} 760 -340 0 0 0.4 0.4 {}
-T {wire loads} -240 320 0 0 0.4 0.4 {}
 T {only dvdd across these,
 so short channels are allowed} -260 60 0 0 0.2 0.2 {}
 T {W/L 27 against the pmos 0.5: 1.08 V of
@@ -70,18 +69,3 @@ C {lab_pin.sym} 980 0 0 0 {name=l37 lab=node_p}
 C {lab_pin.sym} 1020 -30 0 1 {name=l38 lab=yb}
 C {lab_pin.sym} 1020 30 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 400 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -200 370 0 1 {name=l41 lab=a_n}
-C {lab_pin.sym} -200 430 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -80 400 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -80 370 0 1 {name=l43 lab=node_n}
-C {lab_pin.sym} -80 430 0 1 {name=l44 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 40 400 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 40 370 0 1 {name=l45 lab=node_p}
-C {lab_pin.sym} 40 430 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 400 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 160 370 0 1 {name=l47 lab=y}
-C {lab_pin.sym} 160 430 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 280 400 0 0 {name=C5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 280 370 0 1 {name=l49 lab=yb}
-C {lab_pin.sym} 280 430 0 1 {name=l50 lab=vss}

@@ -10,21 +10,24 @@ T {sr latch} 1560 -400 0 0 0.4 0.4 {}
 T {100 fF on each output soaks up the
 latch's charge at the strobe; 28 ns is
 still short against the strobe period} 480 -150 0 0 0.2 0.2 {}
-T {wire loads} -40 520 0 0 0.4 0.4 {}
 T {gm/ID 18 at 5 uA at tt (0.25 uA a square);
 WL 80 um2 keeps the pair sigma near 1.1 mV} -60 50 0 0 0.2 0.2 {}
 T {one 12u/1u unit of the bias mirror, 10 uA} 60 250 0 0 0.2 0.2 {}
-T {200 k: 1 V drop, gain gm R about 18,
-so the latch's own offset is divided well
-below the pair's} -60 -150 0 0 0.2 0.2 {}
-T {1.5 pF local reservoir on vcm
-against the 10 k source} 380 50 0 0 0.2 0.2 {}
 T {kept small: a larger pair kicks the
 preamplifier harder than it gains in matching} 840 250 0 0 0.2 0.2 {}
 T {full avdd swing: L 0.6 um n, 0.5 um p} 840 60 0 0 0.2 0.2 {}
 T {equal inverters give both latch outputs
 the same load whatever q holds} 1560 60 0 0 0.2 0.2 {}
 T {nor latch: set high makes q high} 2160 60 0 0 0.2 0.2 {}
+T {200 k: 1 V drop, gain gm R about 18,
+so the latch's own offset is divided well
+below the pair's} -60 -150 0 0 0.2 0.2 {}
+T {each load is eight 48.38 um units in series, 197.7 kOhm
+at tt as the one 389 um body was; the layout interleaves
+the two strings, as a bent resistor extracts wider} -40 -720 0 0 0.2 0.2 {}
+T {1.5 pF local reservoir on vcm against the 10 k source,
+four 15.97 um units of the former 32 um square,
+since the kit's generator draws at most 30 um} 380 50 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -280 0 0 {name=p1 lab=avdd}
 C {iopin.sym} -400 -240 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -200 0 0 {name=p3 lab=inp}
@@ -47,15 +50,6 @@ C {lab_pin.sym} 80 200 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 120 170 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 120 230 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 120 200 0 1 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 -230 0 1 {name=l13 lab=avdd}
-C {lab_pin.sym} 0 -170 0 1 {name=l14 lab=amp_n}
-C {sg13g2_pr/rppd.sym} 200 -200 0 0 {name=R2 w=0.5u l=389u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -230 0 1 {name=l15 lab=avdd}
-C {lab_pin.sym} 200 -170 0 1 {name=l16 lab=amp_p}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l17 lab=inm}
-C {lab_pin.sym} 400 30 0 1 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 400 0 0 {name=M4 l=0.6u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 400 0 0 {name=l19 lab=clk}
 C {lab_pin.sym} 1020 370 0 1 {name=l20 lab=sa_tail}
@@ -171,36 +165,69 @@ C {lab_pin.sym} 2580 0 0 0 {name=l125 lab=q}
 C {lab_pin.sym} 2620 -30 0 1 {name=l126 lab=qb}
 C {lab_pin.sym} 2620 30 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2620 0 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 640 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 610 0 1 {name=l95 lab=inp}
-C {lab_pin.sym} 0 670 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 120 640 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 120 610 0 1 {name=l97 lab=inm}
-C {lab_pin.sym} 120 670 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 640 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 240 610 0 1 {name=l99 lab=nbias}
-C {lab_pin.sym} 240 670 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 640 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 360 610 0 1 {name=l101 lab=amp_p}
-C {lab_pin.sym} 360 670 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 640 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 480 610 0 1 {name=l103 lab=amp_n}
-C {lab_pin.sym} 480 670 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 640 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 610 0 1 {name=l105 lab=latch_a}
-C {lab_pin.sym} 600 670 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 640 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 610 0 1 {name=l107 lab=latch_b}
-C {lab_pin.sym} 720 670 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 840 640 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 840 610 0 1 {name=l109 lab=clk}
-C {lab_pin.sym} 840 670 0 1 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 640 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 960 610 0 1 {name=l111 lab=q}
-C {lab_pin.sym} 960 670 0 1 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C11 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -230 0 1 {name=l129 lab=amp_n}
 C {lab_pin.sym} 500 -170 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=C12 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 1 {name=l131 lab=amp_p}
 C {lab_pin.sym} 600 -170 0 1 {name=l132 lab=vss}
+C {sg13g2_pr/rppd.sym} -40 -560 0 0 {name=RN1 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 -590 0 1 {name=l201 lab=avdd}
+C {lab_pin.sym} -40 -530 0 1 {name=l202 lab=load_n1}
+C {sg13g2_pr/rppd.sym} 60 -560 0 0 {name=RN2 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 -590 0 1 {name=l203 lab=load_n1}
+C {lab_pin.sym} 60 -530 0 1 {name=l204 lab=load_n2}
+C {sg13g2_pr/rppd.sym} 160 -560 0 0 {name=RN3 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -590 0 1 {name=l205 lab=load_n2}
+C {lab_pin.sym} 160 -530 0 1 {name=l206 lab=load_n3}
+C {sg13g2_pr/rppd.sym} 260 -560 0 0 {name=RN4 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -590 0 1 {name=l207 lab=load_n3}
+C {lab_pin.sym} 260 -530 0 1 {name=l208 lab=load_n4}
+C {sg13g2_pr/rppd.sym} 360 -560 0 0 {name=RN5 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 -590 0 1 {name=l209 lab=load_n4}
+C {lab_pin.sym} 360 -530 0 1 {name=l210 lab=load_n5}
+C {sg13g2_pr/rppd.sym} 460 -560 0 0 {name=RN6 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 -590 0 1 {name=l211 lab=load_n5}
+C {lab_pin.sym} 460 -530 0 1 {name=l212 lab=load_n6}
+C {sg13g2_pr/rppd.sym} 560 -560 0 0 {name=RN7 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -590 0 1 {name=l213 lab=load_n6}
+C {lab_pin.sym} 560 -530 0 1 {name=l214 lab=load_n7}
+C {sg13g2_pr/rppd.sym} 660 -560 0 0 {name=RN8 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -590 0 1 {name=l215 lab=load_n7}
+C {lab_pin.sym} 660 -530 0 1 {name=l216 lab=amp_n}
+C {sg13g2_pr/rppd.sym} -40 -400 0 0 {name=RP1 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 -430 0 1 {name=l217 lab=avdd}
+C {lab_pin.sym} -40 -370 0 1 {name=l218 lab=load_p1}
+C {sg13g2_pr/rppd.sym} 60 -400 0 0 {name=RP2 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 60 -430 0 1 {name=l219 lab=load_p1}
+C {lab_pin.sym} 60 -370 0 1 {name=l220 lab=load_p2}
+C {sg13g2_pr/rppd.sym} 160 -400 0 0 {name=RP3 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 -430 0 1 {name=l221 lab=load_p2}
+C {lab_pin.sym} 160 -370 0 1 {name=l222 lab=load_p3}
+C {sg13g2_pr/rppd.sym} 260 -400 0 0 {name=RP4 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 260 -430 0 1 {name=l223 lab=load_p3}
+C {lab_pin.sym} 260 -370 0 1 {name=l224 lab=load_p4}
+C {sg13g2_pr/rppd.sym} 360 -400 0 0 {name=RP5 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 360 -430 0 1 {name=l225 lab=load_p4}
+C {lab_pin.sym} 360 -370 0 1 {name=l226 lab=load_p5}
+C {sg13g2_pr/rppd.sym} 460 -400 0 0 {name=RP6 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 -430 0 1 {name=l227 lab=load_p5}
+C {lab_pin.sym} 460 -370 0 1 {name=l228 lab=load_p6}
+C {sg13g2_pr/rppd.sym} 560 -400 0 0 {name=RP7 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 560 -430 0 1 {name=l229 lab=load_p6}
+C {lab_pin.sym} 560 -370 0 1 {name=l230 lab=load_p7}
+C {sg13g2_pr/rppd.sym} 660 -400 0 0 {name=RP8 w=0.5u l=48.38u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 660 -430 0 1 {name=l231 lab=load_p7}
+C {lab_pin.sym} 660 -370 0 1 {name=l232 lab=amp_p}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1 model=cap_cmim w=15.97u l=15.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l233 lab=inm}
+C {lab_pin.sym} 400 30 0 1 {name=l234 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 480 0 0 0 {name=C2 model=cap_cmim w=15.97u l=15.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 1 {name=l235 lab=inm}
+C {lab_pin.sym} 480 30 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 560 0 0 0 {name=C3 model=cap_cmim w=15.97u l=15.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 560 -30 0 1 {name=l237 lab=inm}
+C {lab_pin.sym} 560 30 0 1 {name=l238 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C4 model=cap_cmim w=15.97u l=15.97u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 -30 0 1 {name=l239 lab=inm}
+C {lab_pin.sym} 640 30 0 1 {name=l240 lab=vss}

@@ -1,12 +1,12 @@
-calwide_high: start-up calibration of the whole macro with +14 mV placed in series with S_cp
+calwide: start-up calibration of the whole macro with an offset placed in series with S_cp
 * the netlist with the offset source is typed out from spice/sibling_ota.spice
 * by make cal-wide; the offset stands for the op-amp's own only while the
 * inputs are tied to vcm, so the offset left is the one placed plus the one
-* measured after calibration
+* measured after calibration; make cal-wide sets vos to -14 and +14 mV
 .include $ROOT/spice/ota_core.spice
 .include $ROOT/spice/cal_sar_io.spice
 .include $ROOT/build/cal-wide/sibling_ota_vos.spice
-.param vos=14m
+.param vos=0
 .param release=1u stop=9u
 .csparam stop={stop}
 .csparam logic={dvdd}

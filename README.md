@@ -29,11 +29,13 @@ and an rppd nulling resistor. The gain of two is set by an rppd divider.
 ## Results
 
 Every row of the specification is run by `signoff run signoff/sibling_ota.toml`
-at tt, ss and ff, with the op-amp core (both stages, Cc, Rz and the trim DAC)
-simulated from its drawn layout, extracted with capacitance only, and the
-cells around it from their schematics. signoff's own tables call every
-simulated row "met on the schematic", because the cells around the core stay
-schematic; each run's `cells.spice` holds the extracted core.
+at tt, ss and ff, with every analog block (the op-amp core with both stages,
+Cc, Rz and the trim DAC, the bias mirror, the feedback network, the input
+switches, the sampling latch and both level shifters) simulated from its drawn
+layout, extracted with capacitance only, and the kit's buffers from the kit's
+own layout. Each run's `cells.spice` holds the extracted blocks. Each drawn
+block also has a configuration of its own, `signoff/BLOCK.toml`, with its DRC,
+LVS, extraction and one row on that block alone.
 
 The figures below come from the CI run of commit 37ad5d5 on 2026-12-25
 (`.ci/run` on a clean clone, 1,504 s wall on eight cores), whose verdicts were
@@ -94,10 +96,15 @@ tt, ss and ff, which kept the nearest code or, within 0.02 step of a tie, the
 one beside it, and the calibration on transistors with -14 and +14 mV placed
 at the input at each corner.
 
-The drawn core is 34,703 um2 (DRC clean in the kit's deck, LVS matched by
-netgen):
+The drawn blocks, each DRC clean in the kit's deck and LVS matched by netgen,
+and the row that each meets on its extraction alone (worst over tt, ss and ff,
+and over 10 mismatch seeds for the divider):
+
+@BLOCKS@
 
 ![drawn ota_core](doc/ota_core.png)
+
+![drawn leaves](doc/leaves.png)
 
 The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -20 C, wcs
 passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
@@ -108,10 +115,11 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | --- | --- |
 | `make sim CORNER=tt` | builds the netlists, the logic and the drawn core, then runs the whole macro: start-up calibration, then a 1.6 Vpp, 100 kHz sine; shows each decision and the sine's progress, and ends with the kept code, the offset before and after trim, THD, amplitude and power |
 | `make sim CORNER=ss VDD=3.0 TEMP=-20` | the same at another corner and conditions |
-| `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER`, recorded in `doc/records` |
-| `make layout` | draws ota_core with Magic into `build/layout` |
-| `make pex` | extracts ota_core and prints its open-loop gain, unity-gain frequency and phase margin at tt beside the schematic's |
-| `make rules` | prints LU.b and the space beside wide metal, measured on the drawn core |
+| `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER`, recorded in `doc/records` under the commit that ran it |
+| `make layout` | draws every analog block with Magic into `build/layout`, one script a block |
+| `make pex` | extracts every drawn block and prints each block's own row on its extraction beside its schematic, then the core's open-loop gain, unity-gain frequency and phase margin at tt in the macro |
+| `make rules` | prints LU.b and the space beside wide metal, measured on every drawn block |
+| `make layout-png` | the pictures of the drawn core and of the drawn leaves in `doc/` |
 | `make crossings` | the block benches at the crossings of `tb/crossings.toml`, recorded in `doc/records` |
 | `make records` | operating point and noise shares on the schematic at three corners, recorded in `doc/records` |
 | `make model CORNER=tt` | fits the Verilog-A model at that corner from the core's runs and leaves the card and the compiled model in `build/model` |
@@ -122,6 +130,10 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `make signoff` and the records |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
+
+`make cal-mc`, `make crossings` and `make records` refuse a tree with
+uncommitted changes outside `doc/records`, so that every record names a commit
+that can be checked out again.
 
 On a fresh machine `make sim CORNER=tt` runs the main job and `make test`
 passes the tests, each building what it needs from source. `.ci/run` installs
@@ -142,12 +154,12 @@ OPEN means that everything that failed stands in `signoff/pending`.
 | --- | --- |
 | `xschem/` | leaf cells; `trim_dac.sch` is typed out by `trim_dac.tcl` |
 | `spice/` | hand-written `ota_core`, `sibling_ota` and the co-simulation cell `cal_sar_io` |
-| `layout/` | the Magic script that draws ota_core (`ota_core.tcl`) and its parts: the stages, the trim DAC and the netlist reader |
+| `layout/` | one Magic script a drawn block (`ota_core.tcl` with its parts, the stages and the trim DAC, and one a leaf), the shared drawing procedures (`stages.tcl`) and the netlist reader |
 | `rtl/` | `cal_sar` and its d_cosim wrapper |
 | `tb/` | ngspice benches; `tb/logic` holds the Icarus benches; `tb/crossings.toml` and `tb/records.toml` are the configurations of runs kept out of CI |
 | `flow/` | the OpenROAD flow's configuration, constraints and driving script |
 | `tools/` | measurement code run by the benches (coherent DFT and THD, cycle count, offset, layout rules) |
 | `scripts/` | the make targets' drivers |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs and the planted faults |
-| `signoff/` | the configurations, the locked limits and the pending list |
+| `signoff/` | the configurations (the macro's, and one a drawn block, whose corners come from `signoff/include/corners.toml`), the locked limits and the pending list |
 | `doc/` | datasheet, design review coverage, design failures, records of long runs (`doc/records` holds those that the datasheet reads) |

@@ -11,10 +11,11 @@ a successive-approximation search in 1.2 V logic sets a 6-bit current DAC at
 the first stage's mirror nodes within 64 cycles of a 10 MHz clock.
 
 The figures below come from the signoff run of @COMMIT@ and from the records
-named beside each table. The op-amp core (both stages, Cc, Rz and the trim
-DAC) is simulated from its drawn and extracted layout (capacitance only), and
-the cells around it (bias mirror, feedback network, switches, sampling latch,
-level shifters) from their schematics.
+named beside each table. Every analog block (the op-amp core with both stages,
+Cc, Rz and the trim DAC, the bias mirror, the feedback network, the input
+switches, the sampling latch and both level shifters) is simulated from its
+drawn and extracted layout (capacitance only). The calibration logic runs as
+RTL through d_cosim.
 
 ## Ports
 
@@ -59,17 +60,17 @@ noise of the op-amp in its normal mode, with the switches static.
 
 ## Curves
 
-Open-loop gain and phase at tt, ss and ff (openloop bench, extracted core):
+Open-loop gain and phase at tt, ss and ff (openloop bench, extracted blocks):
 
 ![open-loop gain and phase](datasheet_bode.png)
 
 Output spectrum at tt, 1.6 Vpp at 100 kHz, from the coherent record of the
-thd bench (extracted core):
+thd bench (extracted blocks):
 
 ![output spectrum](datasheet_spectrum.png)
 
 Start-up calibration at tt, output and trim code from reset release to the
-fixed code (macro bench, extracted core):
+fixed code (macro bench, extracted blocks):
 
 ![calibration](datasheet_calibration.png)
 
@@ -80,7 +81,7 @@ Input offset before and after trim over mismatch seeds at tt (@MC_SOURCE@):
 Open-loop gain against the input common mode at ss, 3.0 V and -20 C, with
 the tail's saturation margin. The dashed lines are the low edge, where the
 tail leaves saturation, and the high edge, where the gain falls 6 dB
-(inputrange bench, extracted core):
+(inputrange bench, extracted blocks):
 
 ![input range](datasheet_range.png)
 
@@ -96,22 +97,35 @@ length for gain and the length that keeps the pair's flicker noise low at
 
 ## Layout
 
-The core is drawn by one Magic script from the devices of its three leaf
-schematics: the trim DAC (a common-centroid array of units in a ring of
-dummies), stage 1 (a common-centroid pair with dummies at both ends and an
-interdigitated mirror) and stage 2 (the output device, Cc as four cap_cmim
-units and Rz). Its area is @AREA@ um2. It passes the kit's DRC deck and
-matches its schematic in netgen.
+Every analog block is drawn by one Magic script of its own from the devices
+of its schematic, passes the kit's DRC deck, matches its schematic in netgen
+and is extracted with its wiring capacitance. The core holds the trim DAC (a
+common-centroid array of units in a ring of dummies), stage 1 (a
+common-centroid pair with dummies at both ends and an interdigitated mirror)
+and stage 2 (the output device, Cc as four cap_cmim units and Rz). Each block
+also meets a row of its own on its extraction alone, in a signoff
+configuration of its own (worst over tt, ss and ff, and over 10 mismatch
+seeds for the divider):
+
+@BLOCKS@
+
+The drawn analog area of the macro, each block counted once per instance,
+is @TOTAL_AREA@ um2, without the calibration logic.
 
 ![drawn core](ota_core.png)
 
+![drawn leaves](leaves.png)
+
 ## Gate voltage at 3.6 V
 
-The level shifters, the switches and the sampling latch swing their gates over
-the full avdd. Their devices use the lengths that the kit rates for 3.3 V (at
-least 0.6 um NMOS and 0.5 um PMOS). At ff, 3.6 V, the largest gate voltage in
-the macro bench is @GATE@ V, beyond the 3.3 V rating for the whole time that
-the macro is powered at that supply.
+The level shifters and the sampling latch swing their gates over the full
+avdd. Their devices use the lengths that the kit rates for 3.3 V (at least
+0.6 um NMOS and 0.5 um PMOS). At ff, 3.6 V, the largest gate voltage in the
+macro bench is @GATE@ V, beyond the 3.3 V rating for the whole time that the
+macro is powered at that supply. The input switches' gates swing over avdd
+too, but their channels sit between 0.8 and 2.6 V, so their oxide sees at
+most about 2.8 V and their drain to source at most about 1 V; they keep
+lengths of 0.45 um (NMOS) and 0.4 um (PMOS) for their on-resistance.
 
 ## Crossings
 
