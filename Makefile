@@ -84,7 +84,7 @@ cal-mc: clean-tree check-corner check-seeds all
 	    $(call RECORD,$(SEEDS) seeds,build/cal-mc/table.txt,cal_mc_$(CORNER).txt); exit $$status
 
 # the block benches at the crossings of tb/crossings.toml, outside CI, on the
-# extracted core
+# extracted blocks
 CROSSINGS := ss_hot ff_low ff_cold ss_bcs ff_wcs
 CROSSING_BENCHES := openloop loop noise inputrange trim thd latch shifters
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(addprefix $(corner).,$(CROSSING_BENCHES))) ss_wide.shifters
@@ -104,7 +104,7 @@ crossings: clean-tree layout
 	mkdir -p build doc/records
 	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS) \
 	    > build/crossings.txt; status=$$?; cat build/crossings.txt; \
-	    $(call RECORD,extracted core,build/crossings.txt,crossings.txt); exit $$status
+	    $(call RECORD,every block extracted,build/crossings.txt,crossings.txt); exit $$status
 
 # device-level records on the schematic (operating point, noise shares) at
 # the three corners, outside CI

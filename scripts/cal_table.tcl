@@ -9,15 +9,26 @@ if {[llength $runs] == 0} {
     exit 1
 }
 
-# the netlist that ran: ota_core extracted when its cell holds capacitors
-set netlist "every cell from its schematic"
+# the netlist that ran: a cell whose subcircuit holds capacitors is extracted
 set fd [open [file join [lindex $runs 0] cells.spice]]
 set cells [read $fd]
 close $fd
-set start [string first "\n.subckt ota_core " $cells]
-set core [string range $cells $start [string first "\n.ends" $cells [expr {$start + 1}]]]
-if {$start >= 0 && [regexp -line {^[cC]\S* } $core]} {
-    set netlist "ota_core extracted (capacitance), the other cells from their schematics"
+set extracted {}
+set schematic {}
+foreach {- name body} [regexp -all -inline -line {^\.subckt (\S+)[^\n]*\n((?:(?!\.ends).*\n)*)} $cells] {
+    if {[regexp -line {^[cC]\S* } $body]} {
+        lappend extracted $name
+    } else {
+        lappend schematic $name
+    }
+}
+if {[llength $extracted] == 0} {
+    set netlist "every cell from its schematic"
+} else {
+    set netlist "extracted (capacitance): [join [lsort $extracted] {, }]"
+    if {[llength $schematic] > 0} {
+        append netlist "; from schematics: [join [lsort $schematic] {, }]"
+    }
 }
 puts "netlist: $netlist"
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: sims.tcl JOBS CONFIG OUT [--schematic] CORNER.BENCH ...
 # runs signoff sim once for each CORNER.BENCH, JOBS at once, on the extracted
-# core unless --schematic is given, and prints each run's figures and rows
+# blocks unless --schematic is given, and prints each run's figures and rows
 
 lassign $argv jobs config out
 set runs [lrange $argv 3 end]
