@@ -318,6 +318,17 @@ Latch offset from its own wiring
   crossings go through identical metal2 to metal5 stacks. The extracted latch
   reads 0.07 to 0.13 mV at tt, ss and ff.
 
+SR latch on its symmetric point at the operating point
+  ``make crossings`` at commit e9530ab read 231 uA of idle current in the
+  latch bench at ff and -20 C, against 10 uA at every other crossing. The
+  operating point had taken the SR latch's symmetric point, q and qb both
+  at 1.50 V with both NOR gates conducting, which is a DC solution of any
+  bistable; the drawn latch is mirrored, and the transient held the point
+  until the first strobe. No row reads the idle current, so every row was
+  met. A .nodeset of q did not move the operating point. The latch bench
+  and the whole-macro fixture now start q low with .ic, as a latch powers
+  up on one side, and the idle current there is 10.1 uA.
+
 Latch rules
   The preamplifier's ring had no vias to vss, so LVS found the tail tied
   through the substrate alone; square 0.3 um via pads were below the metal

@@ -390,13 +390,13 @@ floor that the decide window's integration gain needs, and ff_wcs reads
 Device-level records
 --------------------
 
-``make records`` at commit 58f7bd3 on 2026-12-25 (uncommitted changes in
-documents, the pending list and .ci/run), on the schematic (these benches probe devices inside
-ota_core, which the flat extraction renumbers). It runs the operating_point
-and noise_shares benches of tb/records.toml at tt, ss and ff, 3 s on six
-threads. Every figure below read the same as in the record at commit 730d963,
-before the bias filter's resistor went from 50 to 5 kOhm, which carries no
-DC current.
+``make records`` at commit e9530ab on 2026-12-26, on the schematic (these
+benches probe devices inside ota_core, which the flat extraction renumbers).
+It runs the operating_point and noise_shares benches of tb/records.toml at
+tt, ss and ff, 2 s on six threads. Every figure below read the same as in
+the records at commit 58f7bd3 (whose tree held uncommitted changes) and at
+commit 730d963, before the bias filter's resistor went from 50 to 5 kOhm,
+which carries no DC current.
 
 .. list-table::
    :header-rows: 1

@@ -30,6 +30,11 @@ rvcm vcm_source inm 10k
 
 xlatch latch_supply 0 inp inm clk q nbias sampling_latch
 xdown dvdd 0 q decision level_down
+
+* the SR latch starts with q low: its symmetric point, q and qb both at 1.5 V
+* with 231 uA through it, is a DC solution too, and the operating point took
+* it at ff and -20 C on the extracted latch
+.ic v(q)=0
 xdecision_buffer decision_buffered decision dvdd 0 sg13g2_buf_1
 cdecision decision_buffered 0 5f
 

@@ -17,6 +17,10 @@ vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
 
 xmacro avdd 0 dvdd vin vcm ibias out clk rst_n done code0 code1 code2 code3 code4 code5 sibling_ota
+
+* the sampling latch's SR latch starts with its output low, not at the
+* symmetric point that is a DC solution too (see the latch bench)
+.ic v(xmacro.above)=0
 cload out 0 2p
 cdone done 0 10f
 ccode0 code0 0 10f
