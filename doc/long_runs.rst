@@ -7,50 +7,45 @@ command, the commit and the netlists that it ran.
 Offset before and after trim
 ----------------------------
 
-``make cal-mc SEEDS=20 CORNER=tt`` at commit 58f7bd3 on 2026-12-25, with
-ota_core extracted (capacitance) and the other cells from their schematics;
-8.2 min wall on eight threads. The uncommitted changes of that tree were
-documents, the pending list and .ci/run. Each seed is one mismatch sample of
-the whole macro: start-up calibration in ngspice with cal_sar in d_cosim.
-Before is the offset at mid-scale, after is the offset at the kept code, both
-read by the calibrate bench. The table is doc/records/cal_mc_tt.txt, which
-the datasheet plots.
+``make cal-mc SEEDS=20 CORNER=tt`` at commit e9530ab on 2026-12-26, with
+every analog block and the kit's buffers extracted (capacitance); 360 s wall
+on eight threads. Each seed is one mismatch sample of the whole macro:
+start-up calibration in ngspice with cal_sar in d_cosim. Before is the offset
+at mid-scale, after is the offset at the kept code, both read by the
+calibrate bench. The table is doc/records/cal_mc_tt.txt, which the datasheet
+plots.
 
 .. code-block:: text
 
    run                       before_mv   after_mv   cycles
-   tt_sample_1                   0.708      0.085       63
-   tt_sample_2                   0.805      0.174       63
-   tt_sample_3                   1.757      0.117       63
-   tt_sample_4                   0.306     -0.293       63
-   tt_sample_5                   1.875     -0.022       63
-   tt_sample_6                  -1.660     -0.042       63
-   tt_sample_7                  -0.099     -0.099       63
-   tt_sample_8                  -1.260     -0.061       63
-   tt_sample_9                  -1.008      0.171       63
-   tt_sample_10                 -0.134     -0.134       63
-   tt_sample_11                  1.537     -0.164       63
-   tt_sample_12                 -0.352      0.189       63
-   tt_sample_13                  0.792      0.229       63
-   tt_sample_14                  0.804      0.257       63
-   tt_sample_15                  0.775      0.090       63
-   tt_sample_16                 -0.015     -0.015       63
-   tt_sample_17                 -0.025     -0.025       63
-   tt_sample_18                  0.674      0.055       63
-   tt_sample_19                 -0.036     -0.036       63
-   tt_sample_20                  0.044      0.044       63
+   tt_sample_1                   2.166     -0.177       63
+   tt_sample_2                   0.665      0.143       63
+   tt_sample_3                   0.460     -0.103       63
+   tt_sample_4                   1.202      0.124       63
+   tt_sample_5                   0.811      0.143       63
+   tt_sample_6                   1.002     -0.022       63
+   tt_sample_7                  -1.781     -0.085       63
+   tt_sample_8                   0.421     -0.131       63
+   tt_sample_9                  -0.436      0.155       63
+   tt_sample_10                 -0.861     -0.295       63
+   tt_sample_11                  0.165      0.165       63
+   tt_sample_12                  0.543     -0.060       63
+   tt_sample_13                 -0.040     -0.040       63
+   tt_sample_14                  2.129      0.175       63
+   tt_sample_15                  0.528     -0.023       63
+   tt_sample_16                  0.259      0.259       63
+   tt_sample_17                  0.835      0.146       63
+   tt_sample_18                 -0.067     -0.067       63
+   tt_sample_19                  1.290      0.105       63
+   tt_sample_20                 -0.011     -0.011       63
 
-Every seed met the trimmed-offset limit of 0.6 mV, with a worst of 0.29 mV
-(seed 4, which sits at 0.306 mV before trim, at half its step, and took the
-code below). The spread before trim was 0.93 mV (sigma of 20 seeds). Seeds 7,
-10, 16, 17, 19 and 20 kept mid-scale.
-
-The record before the bias filter's resistor went from 50 to 5 kOhm, at
-commit e88f719 on the same netlists otherwise, differs from this one by at
-most 0.001 mV seed by seed, after trim and before. An
-earlier record, at commit b1e663e on the schematic, gave a worst of 0.33 mV
-and a spread of 0.89 mV over 20 seeds; the extracted netlist lists its
-devices in another order, so its seeds draw other values.
+Every seed met the trimmed-offset limit of +/-0.6 mV, with a worst of
+-0.295 mV (seed 10, -0.861 mV before trim). The spread before trim was
+0.92 mV (sample standard deviation of 20 seeds). Seeds 11, 13, 16, 18 and
+20 kept mid-scale.
+The extraction of every block lists the devices in another order than the
+record before it (commit 58f7bd3, only the core extracted, worst 0.29 mV,
+spread 0.93 mV), so the same seeds draw other values.
 
 Calibration through the model
 -----------------------------
@@ -242,12 +237,10 @@ than the transistors.
 Crossings
 ---------
 
-``make crossings`` at commit 58f7bd3 on 2026-12-25 (uncommitted changes in
-documents, the pending list, .ci/run and the latch bench's integration method,
-below), on the extracted core (capacitance only) with the other cells from
-their schematics. It runs each block's short benches once at the corners of
-tb/crossings.toml, which extend the three corners to the rest of the
-specification's ranges:
+``make crossings`` at commit 2d5f826 on 2026-12-26, with every analog block
+and the kit's buffers extracted (capacitance only). It runs each block's
+short benches once at the corners of tb/crossings.toml, which extend the
+three corners to the rest of the specification's ranges:
 
 .. list-table::
    :header-rows: 1
@@ -298,18 +291,20 @@ specification's ranges:
 ff_low is also the shifters' narrowest gap between the rails, and ss_wide
 their widest, where only the shifters bench ran. The inputrange bench always
 runs at 3.0 V and -20 C, the conditions of its rows, so at a crossing it
-moves only the transistors and passives. The 41 runs took 427 s on six
+moves only the transistors and passives. The 41 runs took 165 s on eight
 threads, none failed, and no row was missed. Its output is
-doc/records/crossings.txt, which the datasheet reads. A first run on the same
-tree stopped the latch bench at ff_cold (timestep too small, see Design
-failures), and the whole run above followed with the latch bench's
-trapezoidal integration damped by xmu = 0.4. That stalled at ff in CI, so
-the bench now uses gear; run with gear at the five crossings, its latch
-offsets matched the record and its kicks on vcm differed by at most
-0.002 mV. Against the record before the bias filter's resistor
-went from 50 to 5 kOhm (commit e88f719), the phase margin fell by about
-1 degree at every crossing and the THD improved by 3 to 4 dB; the other
-rows' figures moved by less than 0.2 %. The worst figure of each row:
+doc/records/crossings.txt, which the datasheet reads. The run before it, at
+commit e9530ab, read 231 uA of idle current in the latch bench at ff_cold,
+with the SR latch held on its symmetric point (Design failures); the bench
+now starts q low, and the run above reads 10.1 uA there, with every other
+figure as before. Against the record with only the core extracted (commit
+58f7bd3, where the other blocks carried estimated wire loads), the latch
+offsets rose from 0.03 to 0.07 mV to 0.07 to 0.13 mV and its resolve time
+by about a quarter, the shifters' edges came 15 to 30 % faster, the phase
+margin rose by 0.5 to 0.7 degree, and the op-amp's other figures moved by
+1 % or less. The lowest level that holds the gain within 6 dB reads 0.8 V
+in place of 0.85 V only because the sweep now starts there. The worst figure
+of each row:
 
 .. list-table::
    :header-rows: 1
@@ -324,11 +319,11 @@ rows' figures moved by less than 0.2 %. The worst figure of each row:
      - ff_low
    * - unity-gain frequency
      - 10 MHz or more
-     - 16.90 MHz
+     - 16.91 MHz
      - ss_hot
    * - phase margin
      - 55 deg or more
-     - 59.08 deg
+     - 59.67 deg
      - ff_cold
    * - input noise at 100 kHz
      - 30 nV/rtHz or less
@@ -352,7 +347,7 @@ rows' figures moved by less than 0.2 %. The worst figure of each row:
      - ff_cold
    * - THD, 1.6 Vpp at 100 kHz
      - -60 dBc or less
-     - -74.85 dBc
+     - -74.88 dBc
      - ss_hot
    * - THD bench amplitude
      - 1.56 to 1.64 Vpp
@@ -368,15 +363,15 @@ rows' figures moved by less than 0.2 %. The worst figure of each row:
      - ss_bcs
    * - latch offset with kickback
      - within 0.5 mV
-     - 0.068 mV
+     - 0.128 mV
      - ff_wcs
    * - kick on vcm after a strobe
      - 5 mV or less
-     - 1.83 mV
+     - 1.90 mV
      - ff_cold
    * - shifter delay
      - 10 ns or less
-     - 3.70 ns
+     - 3.35 ns
      - ss_hot
    * - shifter swing, share of its rail
      - 0.9 or more
