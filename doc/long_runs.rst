@@ -115,10 +115,9 @@ kick on nbias reaches the first stage's tail as well, see Design failures),
 so the ends of the trim range also run on transistors: ``make cal-wide
 CORNER=...`` places -14 and +14 mV in series with S_cp, in a netlist of the
 macro that the target types out from spice/sibling_ota.spice, and runs the
-whole macro's start-up with the extracted core, no mismatch. The offset left
-is the placed offset plus the one measured after calibration. At commit
-6e3ec3f (tt) and 58f7bd3 (ss, ff), whose circuits and benches are the same,
-2026-12-25, each run about 3 min on one thread:
+whole macro's start-up with every block extracted, no mismatch. The offset
+left is the placed offset plus the one measured after calibration. At commit
+ccd4328 on 2026-12-26, each run 2 to 4 min on one thread:
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +152,9 @@ is the placed offset plus the one measured after calibration. At commit
      - -0.014 mV
 
 Every case was left within 0.19 mV, under half a step at each corner (0.27
-to 0.31 mV by the model's fits).
+to 0.31 mV by the model's fits). The runs with only the core extracted, at
+commits 6e3ec3f (tt) and 58f7bd3 (ss, ff), kept the same codes and left the
+same offsets to the printed digit.
 
 Before the bias filter's resistor went from 50 to 5 kOhm, the same -14 mV
 case at tt, run by hand in the same way, kept a code that left -0.55 mV.
