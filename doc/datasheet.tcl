@@ -119,11 +119,12 @@ proc rows {path} {
     return $rows
 }
 
-# where the rows of a bench with no corner were judged, as the README names it
-proc place_of {bench where} {
+# where the rows of a bench with no corner were judged, as the README names it;
+# the routed logic's violations are counted on its one layout
+proc place_of {bench where {row ""}} {
     switch -- $bench {
         logic {return "no corner (Icarus)"}
-        flow {return "slow and fast"}
+        flow {return [expr {$row eq "flow_routing" ? "no corner (one layout)" : "slow and fast"}]}
         rules {return "no corner (one layout)"}
         default {return $where}
     }
@@ -210,7 +211,7 @@ foreach {name keys} $limits {
         set typical "[lindex $typical 0] to [lindex $typical end]"
     }
     append table [format "| %s | %s %s | %.4g | %s | %s | %.4g | %.4g | %s |\n" \
-        $about [join $limit { and }] $unit [lindex $worst 1] [place_of $bench [lindex $worst 0]] \
+        $about [join $limit { and }] $unit [lindex $worst 1] [place_of $bench [lindex $worst 0] $name] \
         $typical $least $greatest [netlist_of $bench]]
 }
 

@@ -406,7 +406,8 @@ mode and the ADC-driver rows, which are not built yet.
        drawn blocks' own configurations run beside the macro's with one
        thread each, and each configuration's and bench's time is printed.
        See Design failures, CI time.
-     - The CI run time in the README.
+     - The CI run of commit bb8e556: 1,027 s on eight cores, each
+       configuration's and bench's time printed.
    * - 34
      - The datasheet printed the lowest input common mode as 0.916375 V and
        gave "tt" as the corner of the Icarus, flow and rules rows.

@@ -365,3 +365,8 @@ Input range by one sweep
   20 s, matches the old .ac gains within 0.007 dB at all 231 of their points
   and the old edges exactly, and fails when a point leaves its vref or the
   sweep's gain at 1.6 V differs from one .ac run by 0.1 dB.
+
+With every block extracted, the CI run of commit bb8e556 took 1,027 s on
+eight cores: the calibrate samples took 99 to 157 s each, the macro bench 176
+to 211 s a corner and the inputrange bench 13 to 15 s, and the drawn blocks'
+own configurations ended within 29 to 238 s beside the macro's.

@@ -15,7 +15,7 @@ foreach top $argv {
         foreach path [glob -nocomplain -directory $folder *] {
             set end [expr {max($end, [file mtime $path])}]
         }
-        set name [string range $folder [expr {[string length $top] + 1}] end]
+        set name [file tail $top]/[string range $folder [expr {[string length $top] + 1}] end]
         lappend rows [list $name [expr {$end - $start}]]
     }
 }

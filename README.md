@@ -37,54 +37,57 @@ own layout. Each run's `cells.spice` holds the extracted blocks. Each drawn
 block also has a configuration of its own, `signoff/BLOCK.toml`, with its DRC,
 LVS, extraction and one row on that block alone.
 
-The figures below come from the CI run of commit 37ad5d5 on 2026-12-25
-(`.ci/run` on a clean clone, 1,504 s wall on eight cores), whose verdicts were
-SIGNOFF PASS for both configurations. Worst is the corner or mismatch sample
-nearest the limit. The netlist column says what was simulated: the extracted
-core (with the other cells from their schematics), the drawn core's GDS, the
-Verilog-A model fitted at the same corner from the extracted core, the RTL, or
-the routed logic. `doc/datasheet.md` lists every row with its typical figure.
+The figures below come from the CI run of commit bb8e556 on 2026-12-26
+(`.ci/run` on a clean clone with a copy of the shared documents beside it,
+1,027 s wall on eight cores), whose verdicts were SIGNOFF PASS for all eight
+configurations. Worst is the corner or mismatch sample nearest the limit. The
+netlist column says what was simulated: every analog block extracted, the
+drawn blocks' GDS, the Verilog-A model fitted at the same corner from the
+extracted blocks, the RTL, or the routed logic. `doc/datasheet.md` lists every
+row with its typical figure. The faults check planted all five faults of the
+macro's configuration and the one of the feedback network's, and each failed
+its row.
 
 | row | limit | worst | at | netlist |
 | --- | --- | --- | --- | --- |
-| loop sign (+1 when + raises out) | >= 1 | 1  | tt | extracted core |
-| open-loop DC gain | >= 70 dB | 76.57 dB | ff | extracted core |
-| unity-gain frequency | >= 10 MHz | 20.54 MHz | ss | extracted core |
-| phase margin, gain of two | >= 55 deg | 61.24 deg | ff | extracted core |
-| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.52 dBc | ss | extracted core |
-| THD stretch | <= -70 dBc | -76.18 dBc | tt | extracted core |
-| offset after calibration, 10 seeds a corner | <= 0.6 mV | 0.2689 mV | ss sample 4 | extracted core |
-| offset before trim, sigma | none | 1.205 mV | tt, sigma of 10 samples | extracted core |
-| trim range, shorter side | >= 15 mV | 16.91 mV | ss | extracted core |
-| cycles from reset release to code fixed | <= 64 | 63  | tt, ss, ff alike | extracted core |
-| input noise at 100 kHz | <= 30 nV/rtHz | 24.82 nV/rtHz | ff | extracted core |
-| power | <= 3 mW | 1.729 mW | tt | extracted core |
-| lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9164 V | ss temp=-20 vdd=3.0 | extracted core |
-| highest input common mode, 3.0 V, -20 C | >= 2 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted core |
-| whole macro at tt, calibration then sine | <= -60 dBc | -76.18 dBc | tt | extracted core |
-| whole macro at every corner | <= -60 dBc | -75.52 dBc | ss | extracted core |
-| model THD against the transistors | <= 4 dB | 0.1062 dB | ss | model |
-| model SFDR, 4096 points (stretch) | >= 72 dB | 76.15 dB | tt | model |
+| loop sign (+1 when + raises out) | >= 1 | 1  | tt, ss, ff alike | extracted blocks |
+| open-loop DC gain | >= 70 dB | 76.57 dB | ff | extracted blocks |
+| unity-gain frequency | >= 10 MHz | 20.56 MHz | ss | extracted blocks |
+| phase margin, gain of two | >= 55 deg | 61.78 deg | ff | extracted blocks |
+| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.56 dBc | ss | extracted blocks |
+| THD stretch | <= -70 dBc | -76.18 dBc | tt | extracted blocks |
+| offset after calibration, 10 seeds a corner | >= -0.6 and <= 0.6 mV | 0.3091 mV | ff sample 1 | extracted blocks |
+| offset before trim, sigma | none | 1.125 mV | tt, sigma of 10 samples | extracted blocks |
+| trim range, shorter side | >= 15 mV | 16.91 mV | ss | extracted blocks |
+| cycles from reset release to code fixed | <= 64 | 63  | tt, ss, ff alike | extracted blocks |
+| input noise at 100 kHz | <= 30 nV/rtHz | 24.82 nV/rtHz | ff | extracted blocks |
+| power | <= 3 mW | 1.729 mW | tt | extracted blocks |
+| lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9164 V | ss temp=-20 vdd=3.0 | extracted blocks |
+| highest input common mode, 3.0 V, -20 C | >= 2 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted blocks |
+| whole macro at tt, calibration then sine | <= -60 dBc | -76.18 dBc | tt | extracted blocks |
+| whole macro at every corner | <= -60 dBc | -75.55 dBc | ss | extracted blocks |
+| model THD against the transistors | <= 4 dB | 0.101 dB | ss | model |
+| model SFDR, 4096 points (stretch) | >= 72 dB | 76.14 dB | tt | model |
 | logic bench failures | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | outputs unknown after reset | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | setup slack, slow and fast, 5 % derate | >= 0 ns | 78.32 ns | slow and fast | routed logic |
 | hold slack, slow and fast, 5 % derate | >= 0 ns | 0.1086 ns | slow and fast | routed logic |
 | routing violations | <= 0 | 0  | one layout | routed logic |
-| rounding move over one step (project) | >= 0.35 and <= 0.65 | 0.4907  | ss | extracted core |
-| make-before-break at the switch gates (project) | >= 50 ns | 101.6 ns | ff sample 2 | extracted core |
-| sampling latch offset with kickback (project) | >= -0.5 and <= 0.5 mV | 0.052 mV | ss | extracted core |
-| kick on vcm after a strobe edge (project) | <= 5 mV | 1.794 mV | ff | extracted core |
-| output amplitude, THD bench (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted core |
-| output amplitude, whole macro (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted core |
-| DAC cascode VSD (project) | >= 0.25 V | 0.339 V | ff | extracted core |
-| DAC source VSD (project) | >= 0.25 V | 0.3013 V | ss | extracted core |
-| macro output drift between record periods (project) | <= 0.08 mV | 0.0106 mV | ss | extracted core |
-| LU.b, N+ to nearest substrate tie (project) | <= 20 um | 8.275 um | one layout | drawn core |
-| spaces beside wide metal under rule (project) | <= 0 | 0  | one layout | drawn core |
-| smallest margin beside wide metal (project) | >= 0 um | 0.06 um | one layout | drawn core |
+| rounding move over one step (project) | >= 0.35 and <= 0.65 | 0.4907  | ss | extracted blocks |
+| make-before-break at the switch gates (project) | >= 50 ns | 101.5 ns | ff sample 10 | extracted blocks |
+| sampling latch offset with kickback (project) | >= -0.5 and <= 0.5 mV | 0.128 mV | ff | extracted blocks |
+| kick on vcm after a strobe edge (project) | <= 5 mV | 1.837 mV | ff | extracted blocks |
+| output amplitude, THD bench (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
+| output amplitude, whole macro (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
+| DAC cascode VSD (project) | >= 0.25 V | 0.339 V | ff | extracted blocks |
+| DAC source VSD (project) | >= 0.25 V | 0.3013 V | ss | extracted blocks |
+| macro output drift between record periods (project) | <= 0.08 mV | 0.01347 mV | ss | extracted blocks |
+| LU.b, N+ to nearest substrate tie (project) | <= 20 um | 8.275 um | one layout a block | drawn blocks |
+| spaces beside wide metal under rule (project) | <= 0 | 0  | one layout a block | drawn blocks |
+| smallest margin beside wide metal (project) | >= 0 um | 0.06 um | one layout a block | drawn blocks |
 | code error at k + 0.3 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
 | code error at k + 0.7 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
-| fitted unity-gain frequency (project) | >= 16 MHz | 20.68 MHz | ss | model |
+| fitted unity-gain frequency (project) | >= 16 MHz | 20.69 MHz | ss | model |
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
 and the feedback divider as well as the op-amp. The op-amp's own share is 13.0
@@ -92,15 +95,34 @@ to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
 `doc/long_runs.rst`). Rows marked "project" are the project's own. Nothing
 stands in `signoff/pending`. The long runs outside CI (`doc/long_runs.rst`)
 add the calibration through the fitted model at every offset in +/-15 mV at
-tt, ss and ff, which kept the nearest code or, within 0.02 step of a tie, the
-one beside it, and the calibration on transistors with -14 and +14 mV placed
-at the input at each corner.
+tt, ss and ff (commit 58f7bd3, with only the core drawn), which kept the
+nearest code or, within 0.02 step of a tie, the one beside it; the
+calibration on transistors with -14 and +14 mV placed at the input at each
+corner (commit ccd4328, every block extracted), which left at most 0.19 mV;
+20 mismatch seeds of the whole macro at tt, worst -0.295 mV; and the block
+benches at five crossings of the specification's ranges, where every row
+was met.
 
 The drawn blocks, each DRC clean in the kit's deck and LVS matched by netgen,
 and the row that each meets on its extraction alone (worst over tt, ss and ff,
 and over 10 mismatch seeds for the divider):
 
-@BLOCKS@
+| block | instances | area | own row | limit | worst |
+| --- | --- | --- | --- | --- | --- |
+| ota_core | 1 | 34,703 um2 | open-loop DC gain, loaded as in the macro | >= 70 dB | 76.57 dB |
+| bias_mirror | 1 | 5,180 um2 | smaller VSD of a replica DAC unit source and cascode | >= 0.25 V | 0.3021 V |
+| feedback_network | 1 | 1,764 um2 | divider ratio against one half, 10 seeds | >= -0.2 and <= 0.2 % | -0.08116 % |
+| input_switch | 4 | 166 um2 | largest on-resistance over 1.2 to 2.0 V | <= 1 kOhm | 536.7 Ohm |
+| sampling_latch | 1 | 5,221 um2 | offset with kickback at the operating point | >= -0.5 and <= 0.5 mV | 0.128 mV |
+| level_up | 12 | 352 um2 | delay, avdd 3.0 and 3.6 V | <= 10 ns | 3.251 ns |
+| level_down | 1 | 44 um2 | delay | <= 10 ns | 0.7879 ns |
+
+Counted once per instance, the drawn analog blocks take 51,799 um2, without
+the calibration logic. The bias mirror's NMOS legs sit at their schematic
+finger widths on either side of the diode, with dummies, rather than
+interdigitated at one unit width: at a common unit the kit's width-dependent
+threshold moved nbias and cut the tail current by 8 to 25 %
+(`doc/failures.rst`).
 
 ![drawn ota_core](doc/ota_core.png)
 

@@ -102,10 +102,21 @@ of its schematic, passes the kit's DRC deck, matches its schematic in netgen
 and is extracted with its wiring capacitance. The core holds the trim DAC (a
 common-centroid array of units in a ring of dummies), stage 1 (a
 common-centroid pair with dummies at both ends and an interdigitated mirror)
-and stage 2 (the output device, Cc as four cap_cmim units and Rz). Each block
-also meets a row of its own on its extraction alone, in a signoff
-configuration of its own (worst over tt, ss and ff, and over 10 mismatch
-seeds for the divider):
+and stage 2 (the output device, Cc as four cap_cmim units and Rz). The
+feedback network's eight 5 kOhm units lie in one row with a dummy at each
+end, R2 and R1 interleaved common-centroid (A B B A A B B A). Each input
+switch has its NMOS and PMOS side by side, with a and b on alternate strips
+so that each side gets the same diffusion.
+The bias mirror's NMOS diode and legs share one row with dummies, each leg
+at its schematic finger width on either side of the diode: drawn as equal
+interdigitated units they moved nbias, because the kit's threshold follows
+the finger width. Its cascoded PMOS pair is crossed over two rows, and the
+filter capacitor sits beside nbias. The sampling latch has its preamplifier
+pair common-centroid with dummies, its 200 kOhm loads as interleaved series
+units, and its StrongARM and SR latch mirrored about the axis on which the
+clock rises. Each block also meets a row of its own on its extraction alone,
+in a signoff configuration of its own (worst over tt, ss and ff, and over 10
+mismatch seeds for the divider):
 
 @BLOCKS@
 
