@@ -53,7 +53,7 @@ C {lab_pin.sym} 380 0 0 0 {name=l18 lab=pcas}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=pbias}
 C {lab_pin.sym} 420 0 0 1 {name=l20 lab=avdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MP3 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {pcas 1.2 to 1.4 V below avdd: the unit sources keep 0.30 V or more
+T {pcas 1.06 to 1.20 V below avdd (ff to ss): the unit sources keep 0.30 V or more
 and the cascodes 0.34 V or more, against saturation voltages of 0.15 to 0.19 V} 860 -120 0 0 0.25 0.25 {}
 C {lab_pin.sym} 820 -130 0 1 {name=l21 lab=avdd}
 C {lab_pin.sym} 780 -100 0 0 {name=l22 lab=pcas}
