@@ -372,7 +372,8 @@ mode and the ADC-driver rows, which are not built yet.
      - serious
      - A search by .op at 27 C on the op-amp fixture, then .op at -20 and
        85 C on the same netlist, and 27 C read again at the end.
-     - Not built yet: the drift row, 10 seeds at tt.
+     - drift bench, rows offset_drift_cold, offset_drift_hot,
+       offset_drift_reread and offset_drift_temperature, 10 seeds at tt.
    * - 31
      - The trimmed offset's row judged one side only: its figure is signed
        and its limit had only a maximum, so a negative offset of any size
