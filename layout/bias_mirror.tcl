@@ -59,17 +59,22 @@ proc draw_bias_mirror {} {
     set mp1 [netlist::find $devices XMP1]
     set mp2 [netlist::find $devices XMP2]
     set mp3 [netlist::find $devices XMP3]
+    set mn3 [netlist::find $devices XMN3]
+    set mn4 [netlist::find $devices XMN4]
+    set mp4 [netlist::find $devices XMP4]
+    set mp5 [netlist::find $devices XMP5]
     set r1 [netlist::find $devices XR1]
 
     # every nmos keeps its schematic finger: the model's threshold follows
     # w/ng, and the diode is the finger of every nbias sink in the macro
-    foreach device [list $mn0 $mn1 $mn2] {
+    foreach device [list $mn0 $mn1 $mn2 $mn3 $mn4 $mp4 $mp5] {
         if {[dict get $device ng] != 1} {
             error "bias_mirror: [dict get $device name] has ng=[dict get $device ng], but is drawn as one finger"
         }
     }
     bias::same $mn1 $mn2 {model w l} "but the legs sit mirrored about the diode"
     bias::same $mn0 $mn1 {model l} "but the diode and the legs share one row"
+    bias::same $mp4 $mp5 {model w l} "but the pull-ups are one two-finger row"
     set wl [dict get $mn1 w]
     set ln [dict get $mn0 l]
 
@@ -99,10 +104,11 @@ proc draw_bias_mirror {} {
     stages::start bias_mirror
 
     # nmos row: the pbias and pcas legs either side of the diode, a dummy
-    # at each end
+    # at each end, then the nbias pull-down and the pin switch with their
+    # pads on top
     set gy(nbias) {2.0 2.6}
-    set gy(ibias) {3.2 3.8}
-    set y0 [expr {[lindex $gy(ibias) 1] + 1.0}]
+    set gy(diode) {3.2 3.8}
+    set y0 [expr {[lindex $gy(diode) 1] + 1.0}]
     set x [expr {$ring + $clear}]
     set top $y0
     foreach name {ndummy_left mn1 mn0 mn2 ndummy_right} w [list $wl $wl [dict get $mn0 w] $wl $wl] {
@@ -111,14 +117,19 @@ proc draw_bias_mirror {} {
         set x [expr {$x + 0.8}]
         set top [expr {max($top, $ly2)}]
     }
+    foreach name {mn4 mn3} device [list $mn4 $mn3] {
+        set n($name) [stages::row sg13_hv_nmos $name $x $y0 [dict get $device w] [dict get $device l] 1 top]
+        lassign [dict get $n($name) diff] - - x
+        set x [expr {$x + 0.8}]
+    }
 
-    # drain straps above the row, bottom to top ibias pbias pcas
-    foreach net {ibias pbias pcas} i {0 1 2} {
+    # drain straps above the row, bottom to top diode pbias pcas
+    foreach net {diode pbias pcas} i {0 1 2} {
         set dy($net) [list [expr {$top + 1.0 + $i * 2 * $gap}] [expr {$top + 1.0 + $i * 2 * $gap + $gap}]]
     }
     set ntop [expr {[lindex $dy(pcas) 1] + $clear}]
-    set nwidth [expr {[lindex [dict get $n(ndummy_right) diff] 2] + $clear + $ring}]
-    lassign [stages::ring hvpsd hvpsc 0 0.75 $nwidth [expr {$ntop + $ring}]] - - - ny2
+    set nwidth [expr {[lindex [dict get $n(mn3) diff] 2] + $clear + $ring}]
+    lassign [stages::ring hvpsd hvpsc 0 0.75 $nwidth [expr {$ntop + $ring}]] - ny1 - ny2
 
     # sources on a vss band low across the row, down through the dummies to
     # the ring; drains up to their straps, gates down to theirs
@@ -130,7 +141,7 @@ proc draw_bias_mirror {} {
         stages::dummy $n($name) $ny2
         stages::rect via1 [expr {$x - 0.3}] [expr {[lindex $vband 0] + 0.15}] [expr {$x + 0.3}] [expr {[lindex $vband 1] - 0.15}]
     }
-    foreach name {mn1 mn0 mn2} source {0 0 1} drain {pbias ibias pcas} gate {nbias ibias nbias} {
+    foreach name {mn1 mn0 mn2} source {0 0 1} drain {pbias diode pcas} gate {nbias diode nbias} {
         set strips [dict get $n($name) strips]
         stages::strip_via [lindex $strips $source] {*}$vband
         set x [lindex $strips [expr {1 - $source}]]
@@ -142,19 +153,88 @@ proc draw_bias_mirror {} {
         stages::rect via1 [expr {$gx - 0.3}] [expr {$g1 + 0.2}] [expr {$gx + 0.3}] [expr {$g2 - 0.2}]
     }
 
-    # risers right of the ring: ibias joins its two straps, pbias and pcas go up
+    # pull-down: source down to the ring, drain down to the nbias strap
+    lassign [dict get $n(mn4) strips] - d4
+    stages::strip_extend $n(mn4) 0 $ny1
+    stages::rect metal1 [expr {$d4 - 0.13}] [lindex $gy(nbias) 0] [expr {$d4 + 0.13}] [expr {$y0 + 0.5}]
+    stages::strip_via $d4 {*}$gy(nbias)
+
+    # switch: source down to the diode strap, drain up to the ibias pin
+    lassign [dict get $n(mn3) strips] s3 d3
+    lassign [dict get $n(mn3) diff] - - - top3
+    stages::rect metal1 [expr {$s3 - 0.13}] [lindex $gy(diode) 0] [expr {$s3 + 0.13}] [expr {$y0 + 0.5}]
+    stages::strip_via $s3 {*}$gy(diode)
+    stages::strip_via $d3 $y0 $top3
+    set ibias [list metal3 [expr {$d3 - 0.4}] [expr {$y0 + 0.1}] [expr {$d3 + 0.4}] [expr {$top3 - 0.1}]]
+    stages::rect metal2 {*}[lrange $ibias 1 end]
+    stages::rect via2 [expr {$d3 - 0.2}] [expr {$y0 + 0.3}] [expr {$d3 + 0.2}] [expr {$top3 - 0.3}]
+
+    # gates up to pads: pd on the pull-down, pdb on the switch
+    foreach name {mn4 mn3} net {pd pdb} {
+        lassign [stages::gate_metal $n($name) {0} $pin] - q2
+        set gx [lindex [dict get $n($name) gates] 0]
+        set pad [list [expr {$gx - $pin / 2}] [expr {$q2 - 1.0}] [expr {$gx + $pin / 2}] $q2]
+        stages::rect metal1 {*}$pad
+        stages::rect via1 [expr {$gx - 0.45}] [expr {$q2 - 0.8}] [expr {$gx + 0.45}] [expr {$q2 - 0.2}]
+        stages::rect metal2 {*}$pad
+        stages::rect via2 [expr {$gx - 0.2}] [expr {$q2 - 0.7}] [expr {$gx + 0.2}] [expr {$q2 - 0.3}]
+        set gpin($net) [list metal3 {*}$pad]
+    }
+    set pdb_band [list [expr {$q2 - 0.8}] [expr {$q2 - 0.2}]]
+
+    # risers right of the ring: the diode node joins its two straps, pbias
+    # and pcas go up
     set column [expr {$nwidth + 1.0}]
-    foreach net {ibias pbias pcas} i {0 1 2} {
+    foreach net {diode pbias pcas} i {0 1 2} {
         set rx($net) [expr {$column + 0.3 + $i * $pitch}]
     }
     set first [expr {[lindex [dict get $n(mn1) gates] 0] - 0.6}]
-    stages::rect metal2 [expr {[lindex [dict get $n(mn0) gates] 0] - 0.6}] [lindex $gy(ibias) 0] [expr {$rx(ibias) + 0.3}] [lindex $gy(ibias) 1]
-    foreach net {ibias pbias pcas} {
+    stages::rect metal2 [expr {[lindex [dict get $n(mn0) gates] 0] - 0.6}] [lindex $gy(diode) 0] [expr {$rx(diode) + 0.3}] [lindex $gy(diode) 1]
+    foreach net {diode pbias pcas} {
         stages::rect metal2 [expr {[lindex [dict get $n(mn1) strips] 1] - 0.3}] [lindex $dy($net) 0] [expr {$rx($net) + 0.3}] [lindex $dy($net) 1]
     }
 
-    # r1 right of the risers, ibias at its upper end and nbias at its lower
-    set gx0 [expr {$rx(pcas) + 0.3 + 1.2}]
+    # pbias and pcas pull-ups right of the risers, one two-finger row in a
+    # well of its own around their shared source, drains out to the risers
+    # on metal2, gates down on the pdb line from the switch
+    set well [expr {$rx(pcas) + 0.3 + 1.2}]
+    set kx1 [expr {$well + 0.65}]
+    set gate_low [expr {[lindex $pdb_band 0] - 0.2}]
+    set up [stages::row sg13_hv_pmos pull_up [expr {$kx1 + $ring + $clear}] [expr {$top + 50.0}] \
+        [dict get $mp4 w] [dict get $mp4 l] 2 bottom]
+    set padtop [expr {[lindex [dict get $up pads] 1] - [lindex [dict get $up diff] 1]}]
+    set up [stages::measure $up [expr {$kx1 + $ring + $clear}] [expr {$gate_low + $pin - 0.025 - $padtop}]]
+    lassign [dict get $up diff] - fy1 fx2 fy2
+    lassign [dict get $up strips] drain_pcas - drain_pbias
+    set kx2 [expr {$fx2 + $clear + $ring}]
+    set ky1 [expr {$gate_low - $clear - $ring}]
+    set ky2 [expr {$fy2 + 2.0 + $ring}]
+    stages::rect nwell $well [expr {$ky1 - 0.65}] [expr {$kx2 + 0.65}] [expr {$ky2 + 0.65}]
+    lassign [stages::ring hvnsd hvnsc $kx1 $ky1 $kx2 $ky2] - - - ky2i
+    stages::strip_extend $up 1 $ky2i
+    stages::strip_via $drain_pcas $fy1 $fy2
+    stages::rect metal2 [expr {$rx(pcas) - 0.3}] [expr {$fy1 + 0.1}] [expr {$drain_pcas + 0.3}] [expr {$fy2 - 0.1}]
+    bias::riser $rx(pcas) [expr {($fy1 + $fy2) / 2.0}] [bias::mid $dy(pcas)]
+    stages::rect metal1 [expr {$drain_pbias - 0.13}] [expr {$fy2 - 0.5}] [expr {$drain_pbias + 0.13}] [expr {$fy2 + 1.25}]
+    stages::strip_via $drain_pbias [expr {$fy2 + 0.35}] [expr {$fy2 + 1.25}]
+    stages::rect metal2 [expr {$rx(pbias) - 0.3}] [expr {$fy2 + 0.45}] [expr {$drain_pbias + 0.3}] [expr {$fy2 + 1.15}]
+    bias::riser $rx(pbias) [expr {$fy2 + 0.8}] [bias::mid $dy(pbias)]
+    lassign [stages::gate_metal $up {0 1} $pin] q1
+    if {abs($q1 - $gate_low) > 0.01} {
+        error "bias_mirror: the pull-ups' gate strap misses the pdb line"
+    }
+    set gu [lindex [dict get $up gates] 0]
+    stages::rect metal1 [expr {$gu - 0.75}] $q1 $gu [expr {$q1 + 1.0}]
+    stages::rect via1 [expr {$gu - 0.6}] [lindex $pdb_band 0] [expr {$gu - 0.1}] [lindex $pdb_band 1]
+    stages::rect metal2 [lindex $gpin(pdb) 1] [lindex $pdb_band 0] $gu [lindex $pdb_band 1]
+
+    # the pull-ups' ring joins the pmos block's ring, which holds avdd, by
+    # a metal1 link drawn with that ring
+    set link [expr {$kx1 + 1.0}]
+
+    # r1 right of the pull-ups, the diode node at its upper end and nbias at
+    # its lower
+    set gx0 [expr {$kx2 + 0.65 + 1.5}]
     box values $gx0 3.0 $gx0 3.0
     magic::gencell sg13g2::rppd r1 w [dict get $r1 w] l [dict get $r1 l] bar 0
     set rbox [stages::move_to r1 psubdiff $gx0 1.75]
@@ -170,11 +250,11 @@ proc draw_bias_mirror {} {
     stages::rect metal1 $rg1 0.75 [expr {$rg1 + 0.3}] [expr {$rg2 + 0.4}]
     stages::rect via1 $rg1 0.9 [expr {$rg1 + 0.3}] 1.1
 
-    # ibias riser on to r1's upper end
+    # diode riser on to r1's upper end
     set iy [expr {($uy1 + $uy2) / 2.0}]
-    bias::riser $rx(ibias) [bias::mid $gy(ibias)] [bias::mid $dy(ibias)]
-    bias::riser $rx(ibias) [bias::mid $dy(ibias)] $iy
-    stages::rect metal2 [expr {$rx(ibias) - 0.3}] [expr {$iy - 0.3}] $tx2 [expr {$iy + 0.3}]
+    bias::riser $rx(diode) [bias::mid $gy(diode)] [bias::mid $dy(diode)]
+    bias::riser $rx(diode) [bias::mid $dy(diode)] $iy
+    stages::rect metal2 [expr {$rx(diode) - 0.3}] [expr {$iy - 0.3}] $tx2 [expr {$iy + 0.3}]
     stages::rect metal2 $tx1 [expr {min($uy1, $iy - 0.3)}] $tx2 [expr {max($uy2, $iy + 0.3)}]
 
     # cap: a stack for the top plate, then four units in a row
@@ -206,7 +286,7 @@ proc draw_bias_mirror {} {
     stages::rect metal5 $vx 0.2 $px2 $py1
     stages::stack $vx 0.2 $px2 1.3 2 5
 
-    set bottom_top [expr {max($ny2 + $ring, $rg4, $py2)}]
+    set bottom_top [expr {max($ny2 + $ring, $rg4, $py2, $ky2 + 0.65)}]
 
     # pmos block above in its own nwell: two rows, source and cascode
     # crossed so that their centroids coincide, and the pcas diode at the
@@ -245,6 +325,7 @@ proc draw_bias_mirror {} {
     set width [expr {max($rx2 + 0.65, $px2 + 0.5)}]
     stages::rect nwell 0 $nwell [expr {$rx2 + 0.65}] [expr {$ry2 + 0.65}]
     lassign [stages::ring hvnsd hvnsc $rx1 $ry1 $rx2 $ry2] - iy1 - iy2
+    stages::rect metal1 $link [expr {$ky2 - $ring}] [expr {$link + 0.6}] [expr {$ry1 + $ring}]
 
     # row bands: pmid on the outer side of both rows, pbias on the inner
     # side of the cascodes
@@ -332,13 +413,13 @@ proc draw_bias_mirror {} {
     label pmid c metal2
 
     set pinlow [expr {$bottom_top - 1.5}]
-    set ibias [list metal3 [expr {$rx(ibias) - 0.3}] [expr {$iy - 2.5}] [expr {$rx(ibias) + 0.3}] [expr {$iy - 1.0}]]
     set pbias [list metal3 [expr {$rx(pbias) - 0.3}] $pinlow [expr {$rx(pbias) + 0.3}] [expr {$pinlow + $pin}]]
     set pcas [list metal3 [expr {$rx(pcas) - 0.3}] $pinlow [expr {$rx(pcas) + 0.3}] [expr {$pinlow + $pin}]]
     set nbias [list metal2 [expr {$nx - 0.3}] [expr {$czy2 - $pin}] [expr {$nx + 0.3}] $czy2]
 
     return [stages::finish bias_mirror [dict create avdd [list $avdd] vss [list $vss] \
-        ibias [list $ibias] nbias [list $nbias] pbias [list $pbias] pcas [list $pcas]]]
+        ibias [list $ibias] nbias [list $nbias] pbias [list $pbias] pcas [list $pcas] \
+        pd [list $gpin(pd)] pdb [list $gpin(pdb)]]]
 }
 
 proc bias::draw {} {

@@ -124,9 +124,10 @@ proc core::draw {} {
     core::wire metal4 $x1 $track $x2 $track
     core::wire metal4 $x2 $track $x2 $y2
 
-    # inputs, bias and DAC gates on metal3 straight down to the bottom edge
+    # inputs, bias, power-down and DAC gates on metal3 straight down to the
+    # bottom edge
     set bottom [expr {-$edge}]
-    set down {ota_stage1 inp ota_stage1 inn ota_stage1 nbias}
+    set down {ota_stage1 inp ota_stage1 inn ota_stage1 nbias ota_stage2 pdb}
     foreach port {d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 round roundb} {
         lappend down trim_dac $port
     }

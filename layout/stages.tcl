@@ -497,6 +497,29 @@ proc draw_ota_stage2 {} {
     stages::rect metal2 $bx1 [expr {$upper - 0.3}] [expr {$bx1 + $pin}] $channel
     set out1 [list metal2 $bx1 [expr {$upper + 1.0}] [expr {$bx1 + $pin}] [expr {$upper + 1.0 + $pin}]]
 
+    # m8, the power-down pull-up of out1, in m6's well left of m6 and above
+    # the out1 gate strap: drain across the ring to the out1 riser, source up
+    # to the ring, gate down to the pdb pin
+    set m8 [netlist::find $devices XM8]
+    if {[dict get $m8 ng] != 1} {
+        error "ota_stage2: XM8 is drawn as one finger"
+    }
+    set y8 [expr {$hy2 + 2.1}]
+    set p8 [stages::row sg13_hv_pmos m8 [expr {$ox1 + $ring + $clear}] $y8 [dict get $m8 w] [dict get $m8 l] 1 bottom]
+    lassign [dict get $p8 diff] - fy1 fx2 fy2
+    if {$fy2 > $channel + 0.7 || $fx2 + 0.8 > [lindex [dict get $p6 diff] 0]} {
+        error "ota_stage2: XM8 does not fit between the out1 riser and m6"
+    }
+    lassign [dict get $p8 strips] d8
+    stages::strip_via $d8 $fy1 $fy2
+    stages::rect metal2 $ux [expr {$fy1 + 0.1}] [expr {$d8 + 0.3}] [expr {$fy2 - 0.1}]
+    stages::strip_extend $p8 1 $jy2
+    lassign [stages::gate_metal $p8 {0} $pin] qy1
+    set gx [lindex [dict get $p8 gates] 0]
+    set pdb [list metal2 [expr {$gx - $pin / 2}] $qy1 [expr {$gx + $pin / 2}] [expr {$qy1 + 1.0}]]
+    stages::rect metal1 [expr {$gx - $pin / 2}] $qy1 [expr {$gx + $pin / 2}] [expr {$qy1 + 1.0}]
+    stages::rect via1 [expr {$gx - 0.45}] [expr {$qy1 + 0.2}] [expr {$gx + 0.45}] [expr {$qy1 + 0.8}]
+
     # rz's guard ring down to vss
     set guard [lindex [stages::extent $rbox psubdiff] 0]
     stages::rect metal1 $guard 0.75 [expr {$guard + 0.3}] [expr {$by1 + 0.4}]
@@ -523,7 +546,7 @@ proc draw_ota_stage2 {} {
     lappend keepout [list metal5 $px2 $oy1 [expr {$outx + 2.0}] $oy2]
 
     return [stages::finish ota_stage2 [dict create avdd [list $avdd] vss [list $vss] \
-        out1 [list $out1] out [list $out] nbias [list $nbias] keepout $keepout]]
+        out1 [list $out1] out [list $out] nbias [list $nbias] pdb [list $pdb] keepout $keepout]]
 }
 
 # Magic writes rppd without EXTBlock (111/0), which the kit's DRC and LVS

@@ -1,10 +1,10 @@
 * sibling_ota: the macro
 
-.subckt sibling_ota avdd vss dvdd vin vcm ibias out clk rst_n done code0 code1 code2 code3 code4
-+ code5
-xbias avdd vss ibias nbias pbias pcas bias_mirror
+.subckt sibling_ota avdd vss dvdd vin vcm ibias out clk rst_n pd done code0 code1 code2 code3
++ code4 code5
+xbias avdd vss ibias nbias pbias pcas pd_on pd_off bias_mirror
 xcore avdd vss inp inn nbias pbias pcas d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5 rnd rndb out
-+ ota_core
++ pd_off ota_core
 xfeedback out fb vcm vss feedback_network
 
 * input switches
@@ -18,8 +18,8 @@ xlatch avdd vss out vcm strobe_on above nbias sampling_latch
 xdown dvdd vss above below level_down
 
 * calibration logic
-xlogic dvdd vss clk rst_n below code0_l code1_l code2_l code3_l code4_l code5_l round s_in s_cp s_fb
-+ s_cn strobe done cal_sar_io
+xlogic dvdd vss clk rst_n pd below code0_l code1_l code2_l code3_l code4_l code5_l round s_in s_cp
++ s_fb s_cn strobe done pd_analog cal_sar_io
 
 * code to the pins
 xpin0 code0 code0_l dvdd vss sg13g2_buf_1
@@ -42,4 +42,5 @@ xupcp avdd dvdd vss s_cp s_cp_on s_cp_off level_up
 xupfb avdd dvdd vss s_fb s_fb_on s_fb_off level_up
 xupcn avdd dvdd vss s_cn s_cn_on s_cn_off level_up
 xupst avdd dvdd vss strobe strobe_on strobe_off level_up
+xuppd avdd dvdd vss pd_analog pd_on pd_off level_up
 .ends sibling_ota

@@ -2,7 +2,7 @@ bias headroom: pcas against a replica of one trim DAC unit source and cascode
 
 vavdd avdd 0 {vdd}
 iibias avdd ibias 10u
-xbias avdd 0 ibias nbias pbias pcas bias_mirror
+xbias avdd 0 ibias nbias pbias pcas 0 avdd bias_mirror
 
 * replica of one DAC unit (MS0, MC0) and its steering switch held on (MX0)
 xsource s pbias avdd avdd sg13_hv_pmos w=2u l=8u ng=1

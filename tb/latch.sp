@@ -6,7 +6,7 @@ vlatch latch_supply 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * nbias from the macro's own bias mirror, as the macro biases the latch
 iibias avdd ibias 10u
-xbias avdd 0 ibias nbias pbias pcas bias_mirror
+xbias avdd 0 ibias nbias pbias pcas 0 avdd bias_mirror
 
 * strobe path
 vclock clock_source 0 pulse(0 {dvdd} 50n 2n 2n 48n 100n)

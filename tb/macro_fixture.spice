@@ -10,13 +10,16 @@ vcmsrc vcmsrc 0 1.6
 rcm vcmsrc vcm 100
 rsrc src vin 10k
 
-* 10 MHz clock and reset with 1 ns edges
+* 10 MHz clock and reset with 1 ns edges, power-down held low
 vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
+vpd pdsrc 0 0
+rpd pdsrc pd 100
 
-xmacro avdd 0 dvdd vin vcm ibias out clk rst_n done code0 code1 code2 code3 code4 code5 sibling_ota
+xmacro avdd 0 dvdd vin vcm ibias out clk rst_n pd done code0 code1 code2 code3 code4 code5
++ sibling_ota
 
 * the sampling latch's SR latch starts with its output low, not at the
 * symmetric point that is a DC solution too (see the latch bench)

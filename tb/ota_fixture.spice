@@ -1,10 +1,11 @@
 * the op-amp as the macro holds it in normal mode, for the op-amp benches
-* code sets the trim DAC, round=1 steers the half unit into x; logic levels are static rails
+* code sets the trim DAC, round=1 steers the half unit into x; logic levels,
+* power-down off among them, are static rails
 
 .subckt ota_fixture avdd vss column vcm ibias out fbs inn code=32 round=1
-xbias avdd vss ibias nbias pbias pcas bias_mirror
+xbias avdd vss ibias nbias pbias pcas vss avdd bias_mirror
 xcore avdd vss inp inn nbias pbias pcas d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
-+ rnd rndb out ota_core
++ rnd rndb out avdd ota_core
 xfeedback out fb vcm vss feedback_network
 
 * the sampling latch loads out and vcm, idle with its strobe low

@@ -9,6 +9,7 @@ C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -260 0 0 {name=p3 lab=out1}
 C {iopin.sym} -400 -240 0 0 {name=p4 lab=out}
 C {iopin.sym} -400 -220 0 0 {name=p5 lab=nbias}
+C {iopin.sym} -400 -200 0 0 {name=p6 lab=pdb}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M6 l=1u w=640u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {the mirror's current density, 40 of its fingers:
 438 uA and gm6 3.7 mS at tt} 60 -20 0 0 0.25 0.25 {}
@@ -41,3 +42,10 @@ C {sg13g2_pr/cap_cmim.sym} 600 100 0 0 {name=Cc4 model=cap_cmim w=22.3e-6 l=22.3
 C {lab_pin.sym} 600 70 0 1 {name=l17 lab=cz}
 C {lab_pin.sym} 600 130 0 1 {name=l18 lab=out}
 C {lab_pin.sym} 700 130 0 1 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {out1 to avdd in power-down, so that M6 is off; one narrow
+finger, to keep its drain off out1} 960 -120 0 0 0.25 0.25 {}
+C {lab_pin.sym} 920 -130 0 1 {name=l21 lab=avdd}
+C {lab_pin.sym} 880 -100 0 0 {name=l22 lab=pdb}
+C {lab_pin.sym} 920 -70 0 1 {name=l23 lab=out1}
+C {lab_pin.sym} 920 -100 0 1 {name=l24 lab=avdd}

@@ -9,11 +9,13 @@ rcm vcmsrc vcm 100
 vin src 0 1.6
 rsrc src column 10k
 
-* 10 MHz clock and reset with 1 ns edges
+* 10 MHz clock and reset with 1 ns edges, power-down held low
 vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
+vpd pdsrc 0 0
+rpd pdsrc pd 100
 
 * op-amp
 vvos inp_amp inp dc {vos}
@@ -54,8 +56,9 @@ abelow [below_d] [below] latch_drive
 + t_rise=1n t_fall=1n
 
 * calibration logic
-xlogic dvdd 0 clk rst_n below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn
-+ strobe done cal_sar_io
+* the model has no power-down, so pd_analog is left open
+xlogic dvdd 0 clk rst_n pd below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn
++ strobe done pd_analog cal_sar_io
 
 * reference copy of the op-amp at a static trim current, for the offset at
 * each code

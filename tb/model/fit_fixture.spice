@@ -1,9 +1,9 @@
 * the op-amp core with its bias, load and code as the macro holds it, without
 * the switches; vsense carries the core's output current into the load
 .subckt fit_fixture avdd vss inp inn fb vcm ibias out code=32 round=1
-xbias avdd vss ibias nbias pbias pcas bias_mirror
+xbias avdd vss ibias nbias pbias pcas vss avdd bias_mirror
 xcore avdd vss inp inn nbias pbias pcas d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
-+ rnd rndb core ota_core
++ rnd rndb core avdd ota_core
 vsense core out 0
 xfeedback out fb vcm vss feedback_network
 xlatch avdd vss out vcm vss above nbias sampling_latch

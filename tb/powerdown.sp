@@ -1,0 +1,75 @@
+powerdown: supply currents of the whole macro in power-down, logic as the flow's transistors
+.include $ROOT/spice/ota_core.spice
+.include $ROOT/spice/cal_sar_cells.spice
+.include $ROOT/spice/sibling_ota.spice
+.param release=0.5u rise=1u from=4u to=6u
+.csparam from={from}
+.csparam to={to}
+
+* supplies; the ibias mirror has a source of its own, so that its share is read apart
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vmirror mirror_supply 0 {vdd}
+vreference reference_supply 0 {vdd}
+
+* the chip's bias generator: 10 uA into a diode-connected pmos, mirrored into
+* the pin; once the pin is open the mirror's drain rises to its supply
+iref gate 0 10u
+xreference gate gate reference_supply reference_supply sg13_hv_pmos w=8u l=4u ng=1
+xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
+
+* column and reference
+vcmsrc vcmsrc 0 1.6
+rcm vcmsrc vcm 100
+vin src 0 1.6
+rsrc src vin 10k
+
+* 10 MHz clock through the whole run, reset released, then power-down, all with 1 ns edges
+vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
+rclk clksrc clk 100
+vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
+rrst rstsrc rst_n 100
+vpd pdsrc 0 pwl(0 0 {rise} 0 {rise + 1n} {dvdd})
+rpd pdsrc pd 100
+
+xmacro avdd 0 dvdd vin vcm ibias out clk rst_n pd done code0 code1 code2 code3 code4 code5
++ sibling_ota
+
+* loads, as in the whole-macro benches
+.ic v(xmacro.above)=0
+cload out 0 2p
+cdone done 0 10f
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+ccode4 code4 0 10f
+ccode5 code5 0 10f
+
+.options method=gear reltol=1e-4
+.tran 1n {to} 0 10n
+
+.control
+run
+wrdata powerdown.txt v(pd) v(xmacro.pd_on) v(out) v(vcm) v(ibias) i(vavdd) i(vdvdd) i(vmirror)
+
+* each supply's current, averaged over whole clock periods once the analog has collapsed
+meas tran avdd_a avg i(vavdd) from=$&from to=$&to
+meas tran dvdd_a avg i(vdvdd) from=$&from to=$&to
+meas tran ibias_a avg i(vmirror) from=$&from to=$&to
+let avdd_ua = -1e6 * avdd_a
+let dvdd_ua = -1e6 * dvdd_a
+let ibias_ua = -1e6 * ibias_a
+let total_ua = avdd_ua + dvdd_ua + ibias_ua
+echo "avdd_ua = $&avdd_ua"
+echo "dvdd_ua = $&dvdd_ua"
+echo "ibias_ua = $&ibias_ua"
+echo "total_ua = $&total_ua"
+
+* the output rests at vcm through the feedback network
+let distance = v(out) - v(vcm)
+meas tran out_vcm_v avg distance from=$&from to=$&to
+let out_vcm_mv = 1e3 * out_vcm_v
+echo "out_vcm_mv = $&out_vcm_mv"
+.endc
+.end
