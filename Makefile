@@ -126,6 +126,7 @@ unit:
 # cal_sar_io alone against a behavioural loop, for logic changes; prints, judges nothing
 cosim-check: cosim
 	signoff sim tests/cases/cal_sar_cosim.toml cosim --corner $(CORNER)
+	signoff sim tests/cases/cal_sar_cosim.toml cosim_pd --corner $(CORNER)
 
 signoff: all layout
 	tclsh scripts/signoff_all.tcl

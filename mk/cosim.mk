@@ -1,6 +1,6 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/cal_sar_cosim.so
-COSIM_RTL := rtl/cal_sar_cosim.sv rtl/cal_sar.sv
+COSIM_RTL := rtl/cal_sar_cosim.sv rtl/cal_sar.sv rtl/clock_gate.sv
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
 
 .PHONY: cosim
@@ -18,7 +18,7 @@ $(COSIM_LIB): $(COSIM_RTL) mk/cosim.mk
 	ln -s $(abspath rtl/cal_sar_cosim.sv) $(COSIM_DIR)/work/cal_sar_cosim.v
 	cd $(COSIM_DIR)/work && env -u CFLAGS -u CXXFLAGS -u CPPFLAGS -u LDFLAGS \
 	    -u MAKEFLAGS -u MFLAGS -u MAKELEVEL -u MAKEOVERRIDES \
-	    ngspice $(VLNGGEN) cal_sar_cosim.v $(abspath rtl/cal_sar.sv) \
+	    ngspice $(VLNGGEN) cal_sar_cosim.v $(abspath rtl/cal_sar.sv) $(abspath rtl/clock_gate.sv) \
 	    -- --top-module cal_sar_cosim --x-initial-edge -Wall </dev/null >vlnggen.log 2>&1 \
 	    || { tail -n 30 vlnggen.log >&2; exit 1; }
 	if grep -q -e '-march=native' $(COSIM_DIR)/work/vlnggen.log; then \

@@ -15,6 +15,10 @@ rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
 
+* power-down held off
+vpd pdsrc 0 0
+rpd pdsrc pd 100
+
 * op-amp
 vvos inp_amp inp dc {vos}
 namp inp_amp inn out avdd 0 trim ota
@@ -54,8 +58,8 @@ abelow [below_d] [below] latch_drive
 + t_rise=1n t_fall=1n
 
 * calibration logic
-xlogic dvdd 0 clk rst_n below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn
-+ strobe done cal_sar_io
+xlogic dvdd 0 clk rst_n pd below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn
++ strobe done pd_analog cal_sar_io
 
 * reference copy of the op-amp at a static trim current, for the offset at
 * each code

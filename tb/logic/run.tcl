@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 
 # each bench with the figures that it must print
 set benches {
-    cal_sar_tb       {failures searches latest_done_edge}
+    cal_sar_tb       {failures searches latest_done_edge power_downs wakes_after_done restarts restart_delay_min restart_delay_max asleep_gated_edges}
     cal_sar_reset_tb {unknown_outputs}
 }
 
@@ -26,7 +26,7 @@ proc figures_of {text names} {
 
 proc run_bench {work name} {
     global root
-    set sources [list rtl/cal_sar.sv tb/logic/loop_model.sv tb/logic/$name.sv]
+    set sources [list rtl/cal_sar.sv rtl/clock_gate.sv tb/logic/loop_model.sv tb/logic/$name.sv]
     set image [file join $work $name.vvp]
     set log [file join $work $name.log]
     file delete $image $log

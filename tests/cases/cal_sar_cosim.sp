@@ -16,9 +16,11 @@ vclk clk_source 0 pulse(0 {dvdd} {0.5*period} {edge} {edge} {0.5*period-edge} {p
 rclk clk_source clk {source_r}
 vrst rst_n_source 0 pwl(0 0 {release} 0 {release+edge} {dvdd})
 rrst rst_n_source rst_n {source_r}
+vpd pd_source 0 0
+rpd pd_source pd {source_r}
 
-xsar dvdd 0 clk rst_n below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn strobe done
-+ cal_sar_io
+xsar dvdd 0 clk rst_n pd below code0 code1 code2 code3 code4 code5 round s_in s_cp s_fb s_cn strobe
++ done pd_analog cal_sar_io
 
 * op-amp and latch stand-in
 * the residual is counted in trim steps: each code step raises the output by one,
