@@ -6,7 +6,7 @@ LOGIC_FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 LOGIC_PROJECT_DIR := $(abspath $(LOGIC_FLOW_DIR)/..)
 
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(LOGIC_PROJECT_DIR)/rtl/cal_sar.sv
+export VERILOG_FILES = $(LOGIC_PROJECT_DIR)/rtl/cal_sar.sv $(LOGIC_PROJECT_DIR)/rtl/clock_gate.sv
 export SDC_FILE = $(LOGIC_FLOW_DIR)/constraint.sdc
 
 # slow and fast corners, both repaired

@@ -129,16 +129,40 @@ proc run {work} {
     return [read_text $timing_log]
 }
 
+# the routed block as the kit's transistors, in the CDL that openroad writes;
+# its status is lost in the run target's pipe as well, so the file is the proof
+proc netlist {work} {
+    global flow_dir
+    set cdl [file join $work results ihp-sg13g2 cal_sar base 6_final.cdl]
+    file delete -force $cdl
+    set log [file join $work netlist.log]
+    close [open $log w]
+    flow_make $work $log RUN_SCRIPT=[file join $flow_dir netlist.tcl] RUN_LOG_NAME_STEM=netlist run
+    if {![file exists $cdl] || [file size $cdl] == 0} {
+        error "openroad wrote no $cdl, see $log"
+    }
+    return $cdl
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set reuse [expr {[lindex $argv 0] eq "-reports"}]
-    if {$reuse} {
+    set mode [lindex $argv 0]
+    set reuse [expr {$mode eq "-reports"}]
+    if {$mode in {-reports -netlist}} {
         set argv [lrange $argv 1 end]
     }
     if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh flow/flow.tcl ?-reports? WORK"
+        puts stderr "usage: tclsh flow/flow.tcl ?-reports|-netlist? WORK"
         exit 2
     }
     set work [lindex $argv 0]
+    if {$mode eq "-netlist"} {
+        if {[catch {netlist $work} cdl]} {
+            puts stderr "error: $cdl"
+            exit 1
+        }
+        puts "netlist = $cdl"
+        exit 0
+    }
     if {[catch {
         if {$reuse} {
             set timing_text [read_text [file join $work timing.log]]

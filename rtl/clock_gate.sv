@@ -8,7 +8,7 @@ module clock_gate (
 
 `ifdef SYNTHESIS
 
-  sg13g2_lgcp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+  sg13g2_lgcp_1 kit_gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
 
 `else
 
