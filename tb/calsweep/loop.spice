@@ -9,11 +9,13 @@ rcm vcmsrc vcm 100
 vin src 0 1.6
 rsrc src column 10k
 
-* 10 MHz clock and reset with 1 ns edges, power-down held low
+* 10 MHz clock and reset with 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
+
+* power-down held off
 vpd pdsrc 0 0
 rpd pdsrc pd 100
 
