@@ -4,7 +4,7 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-seeds cosim-check clean-tree
+.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
 all: netlist cosim
 
 include mk/cosim.mk
@@ -69,8 +69,13 @@ check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "error: CORNER=$(CORNER) is not one of: $(CORNERS)" >&2; exit 2;; esac
 
-sim: check-corner all layout
-	tclsh scripts/sim.tcl $(CONFIG) $(CORNER) build/sim $(AT)
+check-pd:
+	@case "$(PD)" in ''|0|1) ;; \
+	  *) echo "error: PD=$(PD) must be 0 or 1" >&2; exit 2;; esac
+
+# PD=1 runs the wake bench: calibration, power-down after done, then the wake
+sim: check-corner check-pd all layout
+	tclsh scripts/sim.tcl $(CONFIG) $(CORNER) build/sim $(if $(filter 1,$(PD)),-pd) $(AT)
 
 check-seeds:
 	@case "$(SEEDS)" in ''|*[!0-9]*|0) \
@@ -128,7 +133,7 @@ cosim-check: cosim
 	signoff sim tests/cases/cal_sar_cosim.toml cosim --corner $(CORNER)
 	signoff sim tests/cases/cal_sar_cosim.toml cosim_pd --corner $(CORNER)
 
-signoff: all layout
+signoff: all layout logic-netlist
 	tclsh scripts/signoff_all.tcl
 
 test: all unit signoff

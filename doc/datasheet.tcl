@@ -76,6 +76,35 @@ proc gnuplot {name script} {
     }
 }
 
+# a single-scale wrdata file with its vector names on the first line, as
+# columns by name; the names must be the ones that the bench writes
+proc named_columns {path names} {
+    set lines [split [string trim [slurp $path]] \n]
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {$header ne $names} {
+        fail "$path: columns $header, expected $names"
+    }
+    set result [dict create]
+    foreach name $names {
+        dict set result $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            fail "$path line $row: expected [llength $names] numbers"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                fail "$path line $row: $value is not a number"
+            }
+            dict lappend result $name $value
+        }
+    }
+    return $result
+}
+
 # one line of values.csv, whose fields may be quoted
 proc csv_fields {line} {
     set fields {}
@@ -135,6 +164,7 @@ proc netlist_of {bench} {
     switch -- $bench {
         rules {return "drawn blocks (GDS)"}
         model_fit - model - rounding {return "model, fitted from the extracted blocks"}
+        powerdown {return "extracted blocks, logic as routed transistors"}
         logic {return "RTL in Icarus"}
         flow {return "routed logic"}
         default {return "extracted blocks"}
@@ -360,6 +390,79 @@ plot '[file join $range gain.txt]' using 1:2 with points pointtype 7 pointsize 0
      '[file join $range margin.txt]' using 1:2 axes x1y2 with lines title 'tail margin'
 "
 
+# settling after the sampling kick at tt: the output's distance from its
+# final value in both directions, against half an LSB
+set kick [file join $spec kick tt]
+set record [named_columns [file join $kick kick.txt] {delay_ns out_rise top_rise out_fall top_fall}]
+set final_rise [figure $kick kick_rise_final_v]
+set final_fall [figure $kick kick_fall_final_v]
+set data ""
+foreach t [dict get $record delay_ns] rise [dict get $record out_rise] fall [dict get $record out_fall] {
+    append data "$t [expr {1e3 * ($rise - $final_rise)}] [expr {1e3 * ($fall - $final_fall)}]\n"
+}
+emit [file join $work kick.txt] $data
+set kick_rise [sig4 [figure $kick kick_rise_ns]]
+set kick_fall [sig4 [figure $kick kick_fall_ns]]
+gnuplot kick "set terminal pngcairo size 720,340 font ',10'
+set output '[file join $out datasheet_kick.png]'
+set xlabel 'time after the kick (ns)'
+set ylabel 'out less its final value (mV)'
+set yrange \[-5:5\]
+set grid
+set arrow from graph 0, first 0.78 to graph 1, first 0.78 nohead dashtype 2
+set arrow from graph 0, first -0.78 to graph 1, first -0.78 nohead dashtype 2
+set key bottom right
+plot '[file join $work kick.txt]' using 1:2 with lines title 'out at 2.4 V, capacitor at 0.8 V', \
+     '' using 1:3 with lines title 'out at 0.8 V, capacitor at 2.4 V'
+"
+
+# supply and common-mode rejection against frequency at tt
+set rejection [file join $spec rejection tt]
+set record [named_columns [file join $rejection rejection.txt] {frequency psrr_db cmrr_db}]
+set data ""
+foreach f [dict get $record frequency] psrr [dict get $record psrr_db] cmrr [dict get $record cmrr_db] {
+    append data "$f $psrr $cmrr\n"
+}
+emit [file join $work rejection.txt] $data
+gnuplot rejection "set terminal pngcairo size 720,340 font ',10'
+set output '[file join $out datasheet_rejection.png]'
+set logscale x
+set format x '10^{%L}'
+set xlabel 'frequency (Hz)'
+set ylabel 'rejection (dB)'
+set grid
+set arrow from 1e5, graph 0 to 1e5, graph 1 nohead dashtype 2
+set key bottom left
+plot '[file join $work rejection.txt]' using 1:2 with lines title 'PSRR of avdd, referred to the input', \
+     '' using 1:3 with lines title 'CMRR, open loop'
+"
+
+# power-down and wake at tt, from the wake bench
+set wake [file join $spec wake tt]
+set record [measure::read_wrdata [file join $wake wake.txt] {pd pd_on done out vcm nbias}]
+set data ""
+set last -1
+foreach t [dict get $record time] pd [dict get $record pd] level [dict get $record out] {
+    if {$t < 8e-6 || $t - $last < 5e-9} continue
+    set last $t
+    append data "[expr {$t * 1e6}] $level $pd\n"
+}
+emit [file join $work wake.txt] $data
+set wake_us [sig4 [figure $wake wake_us]]
+gnuplot wake "set terminal pngcairo size 720,340 font ',10'
+set output '[file join $out datasheet_wake.png]'
+set xlabel 'time (us)'
+set ylabel 'out (V)'
+set y2label 'pd (V)'
+set y2range \[-0.1:2.5\]
+set y2tics 0.4
+set ytics nomirror
+set grid
+set key top right
+plot '[file join $work wake.txt]' using 1:2 with lines title 'out', \
+     '' using 1:3 axes x1y2 with lines title 'pd'
+"
+
 # first stage's sizing and the crossings, from the records
 set device [slurp [file join $root doc records device.txt]]
 set sizing ""
@@ -461,6 +564,7 @@ set gate [format %.2f [figure [file join $spec macro ff] gate_max_v]]
 set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
-    @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high]] $template]
+    @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high] \
+    @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us] $template]
 emit [file join $out datasheet.md] $text
 puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

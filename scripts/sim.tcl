@@ -1,17 +1,23 @@
 #!/usr/bin/env tclsh
-# usage: sim.tcl CONFIG CORNER OUT [signoff sim options]
-# runs the macro bench, shows the calibration's decisions and the sine's
-# progress from the simulation log as they come, then the run's figures
+# usage: sim.tcl CONFIG CORNER OUT ?-pd? [signoff sim options]
+# runs the macro bench, or with -pd the wake bench, shows the calibration's
+# decisions, the power-down and the sine's progress from the simulation log
+# as they come, then the run's figures
 
 lassign $argv config corner out
 if {$out eq ""} {
-    puts stderr "usage: sim.tcl CONFIG CORNER OUT \[signoff sim options\]"
+    puts stderr "usage: sim.tcl CONFIG CORNER OUT ?-pd? \[signoff sim options\]"
     exit 2
 }
 set options [lrange $argv 3 end]
+set bench macro
+if {[lindex $options 0] eq "-pd"} {
+    set bench wake
+    set options [lrange $options 1 end]
+}
 
 file delete -force $out
-set command [list signoff sim $config macro --corner $corner -j 1 --out $out {*}$options]
+set command [list signoff sim $config $bench --corner $corner -j 1 --out $out {*}$options]
 set channel [open |[concat $command {2>@1}] r]
 fconfigure $channel -blocking 0
 set output ""
@@ -34,8 +40,8 @@ set bit 5
 set code ""
 
 proc progress {} {
-    global out corner shown bit code clock done_time sine_stop started
-    set logs [glob -nocomplain [file join $out spec macro * run.log]]
+    global out corner shown bit code clock done_time sine_stop started bench
+    set logs [glob -nocomplain [file join $out spec $bench * run.log]]
     if {[llength $logs] == 0} {
         return
     }
@@ -49,7 +55,15 @@ proc progress {} {
                 [expr {$below ? "below" : "above"}] [expr {$below ? "kept" : "cleared"}]]
             incr bit -1
         } elseif {[regexp {^cal_sar: done, code (\d+)$} $line -> code]} {
-            puts [format "%4d s  calibration done, code %d; sine of 1.6 Vpp at 100 kHz follows" $elapsed $code]
+            if {$bench eq "wake"} {
+                puts [format "%4d s  calibration done, code %d; power-down at 8.5 us, wake at 10.5 us" $elapsed $code]
+            } else {
+                puts [format "%4d s  calibration done, code %d; sine of 1.6 Vpp at 100 kHz follows" $elapsed $code]
+            }
+        } elseif {[regexp {^cal_sar: analog power-down (on|off)$} $line -> state]} {
+            puts [format "%4d s  analog power-down %s" $elapsed $state]
+        } elseif {$bench eq "wake" && [regexp {^cal_sar: (\d+) clocks after done$} $line -> clocks]} {
+            puts [format "%4d s  %d clocks after done" $elapsed $clocks]
         } elseif {[regexp {^cal_sar: (\d+) clocks after done$} $line -> clocks]} {
             puts [format "%4d s  simulated to %.0f of %.0f us" $elapsed \
                 [expr {1e6 * ($done_time + $clocks * $clock)}] [expr {1e6 * $sine_stop}]]
@@ -58,7 +72,11 @@ proc progress {} {
     set shown [llength $lines]
 }
 
-puts "macro at $corner: calibration from reset release, then the sine"
+if {$bench eq "wake"} {
+    puts "macro at $corner: calibration from reset release, power-down after done, then the wake"
+} else {
+    puts "macro at $corner: calibration from reset release, then the sine"
+}
 while {!$finished} {
     after 2000 {set tick 1}
     vwait tick
@@ -70,7 +88,7 @@ set status [catch {close $channel}]
 
 # the run's figures
 set figures [dict create]
-if {[regexp -line {^macro \S+: (.*)$} $output -> summary]} {
+if {[regexp -line "^$bench \\S+: (.*)\$" $output -> summary]} {
     foreach pair [split $summary ,] {
         if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
             regexp {^(\S+)\.\.\1$} $value -> value
@@ -78,13 +96,23 @@ if {[regexp -line {^macro \S+: (.*)$} $output -> summary]} {
         }
     }
 }
-set rows {
-    cal_cycles "cycles to the fixed code" ""
-    offset_before_mv "offset before trim" mV
-    offset_after_mv "offset after trim" mV
-    thd_dbc "THD" dBc
-    amplitude_vpp "output amplitude" Vpp
-    power_mw "power" mW
+if {$bench eq "wake"} {
+    set rows {
+        code_before "code before power-down" ""
+        code_after "code after the wake" ""
+        done_kept "done kept (1 when it is)" ""
+        out_pd_vcm_mv "output less vcm in power-down" mV
+        wake_us "wake, pd falling to within 0.78 mV" us
+    }
+} else {
+    set rows {
+        cal_cycles "cycles to the fixed code" ""
+        offset_before_mv "offset before trim" mV
+        offset_after_mv "offset after trim" mV
+        thd_dbc "THD" dBc
+        amplitude_vpp "output amplitude" Vpp
+        power_mw "power" mW
+    }
 }
 puts ""
 puts [format "%-26s %s" "kept code" [expr {$code eq "" ? "not seen" : $code}]]
@@ -101,6 +129,6 @@ puts ""
 puts [string trim [join [lsearch -all -inline -regexp [split $output \n] {^(row |Not a sign-off)}] \n]]
 puts "wall time [expr {[clock seconds] - $started}] s"
 if {$status || $missing} {
-    puts stderr "sim: the run failed, see [file join $out spec macro]"
+    puts stderr "sim: the run failed, see [file join $out spec $bench]"
     exit 1
 }

@@ -8,6 +8,9 @@ calibrate: start-up calibration of the whole macro, one mismatch sample a run
 
 * the column, held at the common mode
 vin src 0 1.6
+
+* power-down held off
+vpd pdsrc 0 0
 .include $ROOT/tb/macro_fixture.spice
 
 .options method=gear reltol=1e-4

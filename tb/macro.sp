@@ -12,6 +12,9 @@ macro: the whole macro, start-up calibration and then 1.6 Vpp at 100 kHz
 
 * the column: 1.6 V, then a 0.8 Vpp sine from 10 us, after calibration
 vin src 0 dc 1.6 sin(1.6 0.4 {f0} {start})
+
+* power-down held off
+vpd pdsrc 0 0
 .include $ROOT/tb/macro_fixture.spice
 
 .options method=gear reltol=1e-4

@@ -1,7 +1,8 @@
 * the macro on its board, for the whole-macro benches: supplies, references,
 * the column through its 10 kohm source, clock and reset through their source
 * impedances, and the loads on its outputs
-* the bench gives the column source vin (node src) and .param release
+* the bench gives the column source vin (node src), the power-down source vpd
+* (node pdsrc) and .param release
 
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -10,12 +11,11 @@ vcmsrc vcmsrc 0 1.6
 rcm vcmsrc vcm 100
 rsrc src vin 10k
 
-* 10 MHz clock and reset with 1 ns edges, power-down held low
+* 10 MHz clock and reset with 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
-vpd pdsrc 0 0
 rpd pdsrc pd 100
 
 xmacro avdd 0 dvdd vin vcm ibias out clk rst_n pd done code0 code1 code2 code3 code4 code5

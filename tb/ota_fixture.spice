@@ -1,11 +1,12 @@
 * the op-amp as the macro holds it in normal mode, for the op-amp benches
-* code sets the trim DAC, round=1 steers the half unit into x; logic levels,
-* power-down off among them, are static rails
+* code sets the trim DAC, round=1 steers the half unit into x; logic levels
+* are static rails, but for power-down, which a transient enters at pd_at as
+* the level shifter of pd_analog does (the default, 1 s, is past every run)
 
-.subckt ota_fixture avdd vss column vcm ibias out fbs inn code=32 round=1
-xbias avdd vss ibias nbias pbias pcas vss avdd bias_mirror
+.subckt ota_fixture avdd vss column vcm ibias out fbs inn code=32 round=1 pd_at=1
+xbias avdd vss ibias nbias pbias pcas pd_on pd_off bias_mirror
 xcore avdd vss inp inn nbias pbias pcas d0 d1 d2 d3 d4 d5 db0 db1 db2 db3 db4 db5
-+ rnd rndb out avdd ota_core
++ rnd rndb out pd_off ota_core
 xfeedback out fb vcm vss feedback_network
 
 * the sampling latch loads out and vcm, idle with its strobe low
@@ -38,4 +39,6 @@ vdb4 db4 vss {vdd * (1 - b4)}
 vdb5 db5 vss {vdd * (1 - b5)}
 vrnd rnd vss {vdd * round}
 vrndb rndb vss {vdd * (1 - round)}
+vpd pd_on vss pwl(0 0 {pd_at} 0 {pd_at + 1n} {vdd})
+vpdb pd_off vss pwl(0 {vdd} {pd_at} {vdd} {pd_at + 1n} 0)
 .ends ota_fixture

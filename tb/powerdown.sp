@@ -1,30 +1,35 @@
 powerdown: supply currents of the whole macro in power-down, logic as the flow's transistors
 .include $ROOT/spice/ota_core.spice
+.include $ROOT/build/logic/cal_sar.spice
 .include $ROOT/spice/cal_sar_cells.spice
 .include $ROOT/spice/sibling_ota.spice
-.param release=0.5u rise=1u from=4u to=6u
+.param ramp=0.1u release=0.3u rise=0.5u from=3.5u to=4.5u
 .csparam from={from}
 .csparam to={to}
 
-* supplies; the ibias mirror has a source of its own, so that its share is read apart
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-vmirror mirror_supply 0 {vdd}
-vreference reference_supply 0 {vdd}
+* supplies; the ibias mirror has a source of its own, so that its share is
+* read apart. Every source rises from 0 V over the first 0.1 us: the operating
+* point of some 2,300 logic transistors with their flops failed at tt, while
+* one with every source at 0 V is found at once
+vavdd avdd 0 pwl(0 0 {ramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {ramp} {dvdd})
+vmirror mirror_supply 0 pwl(0 0 {ramp} {vdd})
+vreference reference_supply 0 pwl(0 0 {ramp} {vdd})
 
 * the chip's bias generator: 10 uA into a diode-connected pmos, mirrored into
 * the pin; once the pin is open the mirror's drain rises to its supply
-iref gate 0 10u
+iref gate 0 pwl(0 0 {ramp} 10u)
 xreference gate gate reference_supply reference_supply sg13_hv_pmos w=8u l=4u ng=1
 xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
 
 * column and reference
-vcmsrc vcmsrc 0 1.6
+vcmsrc vcmsrc 0 pwl(0 0 {ramp} 1.6)
 rcm vcmsrc vcm 100
-vin src 0 1.6
+vin src 0 pwl(0 0 {ramp} 1.6)
 rsrc src vin 10k
 
-* 10 MHz clock through the whole run, reset released, then power-down, all with 1 ns edges
+* 10 MHz clock through the whole run, reset released, then power-down in the
+* middle of the first search, all with 1 ns edges
 vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
@@ -53,7 +58,8 @@ ccode5 code5 0 10f
 run
 wrdata powerdown.txt v(pd) v(xmacro.pd_on) v(out) v(vcm) v(ibias) i(vavdd) i(vdvdd) i(vmirror)
 
-* each supply's current, averaged over whole clock periods once the analog has collapsed
+* each supply's current, averaged over whole clock periods once the analog has
+* collapsed: at ff the avdd current is within 10 % of its floor 3 us after pd
 meas tran avdd_a avg i(vavdd) from=$&from to=$&to
 meas tran dvdd_a avg i(vdvdd) from=$&from to=$&to
 meas tran ibias_a avg i(vmirror) from=$&from to=$&to

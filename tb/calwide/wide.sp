@@ -14,6 +14,9 @@ calwide: start-up calibration of the whole macro with an offset placed in series
 
 * the column, held at the common mode
 vin src 0 1.6
+
+* power-down held off
+vpd pdsrc 0 0
 .include $ROOT/tb/macro_fixture.spice
 
 .options method=gear reltol=1e-4
