@@ -437,6 +437,33 @@ plot '[file join $work rejection.txt]' using 1:2 with lines title 'PSRR of avdd,
      '' using 1:3 with lines title 'CMRR, open loop'
 "
 
+# the ADC-driver figures at each corner, with the rejection at 10 Hz beside
+# the rows' 100 kHz
+set adc "| corner | settling after the kick, rising (ns) | falling (ns) | slew rate, rising (V/us) | falling (V/us) | PSRR at 100 kHz (dB) | at 10 Hz (dB) | CMRR at 100 kHz (dB) | at 10 Hz (dB) |\n"
+append adc "| --- | --- | --- | --- | --- | --- | --- | --- | --- |\n"
+foreach corner {tt ss ff} {
+    set k [file join $spec kick $corner]
+    set w [file join $spec slew $corner]
+    set r [file join $spec rejection $corner]
+    append adc "| $corner | [sig4 [figure $k kick_rise_ns]] | [sig4 [figure $k kick_fall_ns]] |"
+    append adc " [sig4 [figure $w slew_rise_vus]] | [sig4 [figure $w slew_fall_vus]] |"
+    append adc " [sig4 [figure $r psrr_100k_db]] | [sig4 [figure $r psrr_dc_db]] |"
+    append adc " [sig4 [figure $r cmrr_100k_db]] | [sig4 [figure $r cmrr_dc_db]] |\n"
+}
+
+# the trimmed offset of each mismatch sample at -20, 27 and 85 C, trimmed
+# once at 27 C (drift bench at tt)
+set drift "| seed | code | -20 C (mV) | 27 C (mV) | 85 C (mV) |\n| --- | --- | --- | --- | --- |\n"
+set drift_runs [lsort -dictionary [glob -nocomplain -type d [file join $spec drift tt_sample_*]]]
+if {[llength $drift_runs] == 0} {
+    fail "no drift samples under [file join $spec drift]"
+}
+foreach folder $drift_runs {
+    regexp {tt_sample_(\d+)$} $folder -> seed
+    append drift "| $seed | [figure $folder drift_code] | [sig4 [figure $folder offset_cold_mv]] |"
+    append drift " [sig4 [figure $folder offset_27c_mv]] | [sig4 [figure $folder offset_hot_mv]] |\n"
+}
+
 # power-down and wake at tt, from the wake bench
 set wake [file join $spec wake tt]
 set record [measure::read_wrdata [file join $wake wake.txt] {pd pd_on done out vcm nbias}]
@@ -565,6 +592,7 @@ set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
     @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high] \
-    @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us] $template]
+    @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us @ADC@ $adc @DRIFT@ $drift \
+    @PD_OUT@ [sig4 [figure $wake out_pd_vcm_mv]]] $template]
 emit [file join $out datasheet.md] $text
 puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

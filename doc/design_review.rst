@@ -330,8 +330,8 @@ The plan of the work after the specification (every leaf drawn, power-down,
 the rows that a SAR converter's designer reads first, and the assembled
 macro) was reviewed by reading the specification, the plan, the project and
 the sign-off command's help, and the landed core, model, records and
-datasheet were read again after it. Findings 27 to 30 concern the power-down
-mode and the ADC-driver rows, which are not built yet.
+datasheet were read again after it. Findings 27 to 30 and 37 concern the
+power-down mode and the ADC-driver rows.
 
 .. list-table::
    :header-rows: 1
@@ -349,15 +349,21 @@ mode and the ADC-driver rows, which are not built yet.
      - serious
      - A series switch opens the pin ahead of the diode and the filter, and
        the power-down benches feed ibias from a kit PMOS mirror off avdd.
-     - Not built yet: the power-down current row, at every corner.
+     - powerdown bench (the whole macro, ibias from a kit PMOS mirror off
+       avdd, the logic as routed transistors), row powerdown_current at
+       every corner; powerdown_analog bench (the op-amp fixture entering
+       power-down), row powerdown_analog_current at every corner, and the
+       fault stage2_out1_pullup_missing, which it catches.
    * - 28
      - The logic in d_cosim draws nothing from dvdd, so a power-down
        current row would miss the clocked logic's 10 uA.
      - serious
      - The clock stops at an integrated clock gate in power-down, and the
        logic's share comes from the flow's netlist as transistors.
-     - Not built yet: the power-down current row with the logic as
-       transistors.
+     - powerdown bench with the routed block from ``make logic-netlist``
+       as the kit's transistors, row powerdown_current at every corner. It
+       found the logic's leakage at ff and 85 C, 2.4 uA, past the whole
+       row: see Design failures, Power-down current at ff.
    * - 29
      - Power-down straight from the pin can unbias the latch before the
        last strobe, and a wake decides its first bit before pbias returns.
@@ -365,7 +371,13 @@ mode and the ADC-driver rows, which are not built yet.
      - The logic owns pd, stops the search before it raises the analog
        power-down, and restarts a search only 64 cycles after a wake or a
        reset released in power-down.
-     - Not built yet: the logic bench's power-down cases and the wake row.
+     - logic bench: pd on every cycle from the reset release to past done,
+       early and late in the cycle, pulses shorter than the synchroniser,
+       a long power-down and one that ends as the analog goes down, a reset
+       released in power-down and one pulled in power-down; restart delay
+       64 cycles; the reset test holds a copy with pd high from power-up.
+       Fault cal_sar_restart_at_once. wake bench at every corner, rows
+       wake_time, wake_code_kept and wake_done_kept.
    * - 30
      - A drift row on the macro cannot keep one mismatch sample and its
        code across temperatures.

@@ -370,3 +370,109 @@ With every block extracted, the CI run of commit bb8e556 took 1,027 s on
 eight cores: the calibrate samples took 99 to 157 s each, the macro bench 176
 to 211 s a corner and the inputrange bench 13 to 15 s, and the drawn blocks'
 own configurations ended within 29 to 238 s beside the macro's.
+
+ADC-driver rows
+---------------
+
+Sampling capacitor that never held its sample
+  The kick bench first held the SAR's 2 pF at the far end of the range
+  through a voltage-controlled switch whose threshold had the wrong sign, so
+  the hold switch was open before the kick and the capacitor was never at
+  its held level when it met out. The hold switch's threshold is now
+  negative, so that it is closed until the kick and opens as the sampling
+  switch closes.
+
+A string compare in the control language
+  ``if $direction = fall`` in ngspice's control language did not compare
+  the two words as expected, so the falling case never set its levels. The
+  loop now counts numbered cases and takes each direction's name from a
+  list.
+
+Two plots in one wrdata
+  The kick's two directions come from two transients, and wrdata wrote their
+  vectors against one time scale that fitted neither. Each direction is now
+  put on a common scale of time after the kick (linearize, then setscale)
+  before one wrdata.
+
+Temperature lost at a reset
+  In the drift bench, ngspice's ``reset`` put the temperature back to the
+  deck's, so a reading after a reset was taken at 27 C whatever the option
+  said. No reset now stands between the readings at -20 and 85 C, and the
+  bench prints the shift of nbias between them, which must be at least
+  30 mV (row offset_drift_temperature), as proof that the temperature
+  moved.
+
+CMRR from the column
+  The first CMRR drove the common mode at the column source. The 10 kOhm
+  source and the input's gate capacitance turn part of a common-mode signal
+  into a differential one above a few kHz, so the row read the column's
+  pole, not the op-amp. CMRR is now solved from the voltages at both op-amp
+  inputs in two runs.
+
+Power-down
+----------
+
+Output port joined to nothing in the logic's netlist
+  With no output buffers in the routed logic, s_in and round are one flop
+  and one net, and openroad's CDL lists both ports with round joined to
+  nothing. In the power-down bench the floating round line sat between the
+  rails at its level shifter, which drew 3.8 uA from avdd at tt and upset
+  the run's time step. The outputs keep their buffers, and the netlist's
+  converter now fails on a port that no instance reaches.
+
+Operating point of the routed logic
+  The power-down bench, with some 2,300 transistors of routed logic and its
+  flops, found no operating point at tt. Every source now rises from 0 V over
+  the first 0.1 us, where the operating point is found at once.
+
+A comparison that wrote a file
+  ``let done_kept = done_end > half`` in the wake bench was read by ngspice as
+  a redirection: it wrote a file named half and printed 1.2 for done. The
+  bench now sets the flag inside an if.
+
+The last point of a run
+  ``meas ... at=`` on a run's stop time is outside the run's interval in
+  ngspice and failed the wake bench; it reads 20 ns before the stop.
+
+Out1 pull-up fault not seen at equilibrium
+  The first analog power-down bench started in power-down at its operating
+  point. With the pull-up of out1 left out, out1 then sat 13 mV below avdd by
+  leakage alone, stage 2 was off and the fault passed. Entering power-down
+  from the normal mode, out1 keeps its charge, M6 holds the output at 2.7 V
+  and 30.7 uA flows at ff. The bench now runs from the normal mode into
+  power-down, as the macro does, and the pull-up stays: it sets out1 within
+  microseconds in place of leakage's milliseconds.
+
+SR latch at its symmetric point in an .op
+  The same bench as a plain .op put the sampling latch's SR latch on its
+  symmetric point, with both NOR gates conducting 170 uA at ff. It starts
+  the latch's output low, as the whole-macro fixture does.
+
+Power-down current at ff
+  The power-down current row reads the whole macro with the routed logic as
+  the kit's transistors, the clock running and the ibias pin fed from a kit
+  PMOS mirror. At ff and 85 C it read 2.71 uA against 1 uA, of which the
+  analog blocks and the mirror drew 5 nA and dvdd the rest. An operating
+  point of the routed block alone gave its leakage cell by cell (each cell
+  with its inputs low, ff, 85 C, 1.32 V): 21 nA a flop (sg13g2_dfrbpq_1),
+  14 nA a hold delay cell (sg13g2_dlygate4sd3_1), 21 nA an sg13g2_buf_4 and
+  6 nA an sg13g2_buf_1, 17 nA the clock gate, and 0.4 to 9 nA the gates. The
+  33 flops alone leak 0.69 uA, and the 59 delay cells that hold repair puts
+  in at the flow's 0.1 ns margin 0.82 uA; the clock's edges at the clock
+  gate's input add about 0.4 uA, the difference between the run and the
+  operating point. Three attempts, each run by the power-down bench at ff:
+
+  1. The clock gate in front of the logic as first routed: 2.71 uA.
+  2. A clock tree of sg13g2_buf_1 and no input buffers: 2.55 uA. This is
+     the routed logic now.
+  3. Hold repair to a 0.02 ns margin, 35 delay cells: 2.25 uA, but the
+     routed hold slack at the fast corner fell to -0.0012 ns, so the margin
+     stays at 0.1 ns.
+
+  With every delay cell gone the flops, the clock gate and the gates would
+  still leak about 1 uA, and the clock's edges add to that, so the row is
+  out of reach for logic that keeps its state in the kit's flops at 1.32 V
+  and 85 C. Meeting it needs the logic's supply cut in power-down, with the
+  code and done kept in avdd-domain latches, which is a change of the
+  macro's plan. The row stays unmet in signoff/pending with its three
+  attempts; at tt and ss it is met (power-down bench, see the README).

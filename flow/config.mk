@@ -26,6 +26,14 @@ export MAKE_TRACKS = $(LOGIC_FLOW_DIR)/make_tracks.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
+# the logic's leakage is most of the power-down current: the tree behind the
+# clock gate is of the smallest buffer, which leaks 5.9 nA at ff and 85 C
+# against 21 nA for sg13g2_buf_4, and the inputs take no buffers of their
+# own. The outputs keep theirs: s_in and round are one flop, and without a
+# buffer each the two ports are one net, which the flow's CDL cannot write
+export CTS_BUF_LIST = sg13g2_buf_1
+export BUFFER_PORTS_ARGS = -outputs
+
 export FASTROUTE_TCL = $(LOGIC_FLOW_DIR)/fastroute.tcl
 
 # decap cells placed as fill break the routed checks, so fill is plain

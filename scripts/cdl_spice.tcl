@@ -121,6 +121,20 @@ proc convert {block_path masters_path top} {
         error "$top in $block_path has no instances"
     }
 
+    # a port that no instance reaches is one net with another port, which
+    # CDL cannot write; it would float in ngspice
+    set joined [dict create]
+    foreach line $instances {
+        foreach word [lrange $line 1 end-1] {
+            dict set joined $word 1
+        }
+    }
+    foreach pin $pins {
+        if {![dict exists $joined [net $pin]]} {
+            error "$top: port [net $pin] reaches no instance in $block_path"
+        }
+    }
+
     set text "* $top as routed, written by scripts/cdl_spice.tcl from the flow's CDL and the kit's\n"
     foreach master [lsort $used] {
         lassign [dict get $kit $master] master_pins master_body

@@ -115,13 +115,13 @@ if {$bench eq "wake"} {
     }
 }
 puts ""
-puts [format "%-26s %s" "kept code" [expr {$code eq "" ? "not seen" : $code}]]
+puts [format "%-34s %s" "kept code" [expr {$code eq "" ? "not seen" : $code}]]
 set missing 0
 foreach {name label unit} $rows {
     if {[dict exists $figures $name]} {
-        puts [format "%-26s %s %s" $label [dict get $figures $name] $unit]
+        puts [format "%-34s %s %s" $label [dict get $figures $name] $unit]
     } else {
-        puts [format "%-26s %s" $label "not printed"]
+        puts [format "%-34s %s" $label "not printed"]
         set missing 1
     }
 }

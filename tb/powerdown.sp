@@ -21,6 +21,12 @@ vreference reference_supply 0 pwl(0 0 {ramp} {vdd})
 iref gate 0 pwl(0 0 {ramp} 10u)
 xreference gate gate reference_supply reference_supply sg13_hv_pmos w=8u l=4u ng=1
 xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
+* the bias line's wiring to the pin and its leakage, 0.33 nA at 3.3 V, which
+* counts in the mirror's share; with the pin open in power-down the line is
+* otherwise held by the devices' leakage alone, and ngspice's time step
+* collapsed there at tt, with or without the capacitance
+cline ibias 0 1p
+rline ibias 0 10G
 
 * column and reference
 vcmsrc vcmsrc 0 pwl(0 0 {ramp} 1.6)

@@ -23,6 +23,7 @@ and an rppd nulling resistor. The gain of two is set by an rppd divider.
   fb  ---------------- R1 (20 k) -- vcm    R2 (20 k) --+
   sampling latch (out against vcm) -- level_down -- cal_sar (d_cosim, 1.2 V)
   cal_sar -- level_up -- DAC code, rounding cell, switches, strobe
+  pd -- cal_sar -- pd_analog -- level_up -- bias_mirror, stage 2 (power-down)
   ibias (10 uA) -- bias_mirror -- nbias, pbias, pcas
 ```
 
@@ -137,6 +138,7 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | --- | --- |
 | `make sim CORNER=tt` | builds the netlists, the logic and the drawn core, then runs the whole macro: start-up calibration, then a 1.6 Vpp, 100 kHz sine; shows each decision and the sine's progress, and ends with the kept code, the offset before and after trim, THD, amplitude and power |
 | `make sim CORNER=ss VDD=3.0 TEMP=-20` | the same at another corner and conditions |
+| `make sim CORNER=tt PD=1` | the whole macro's calibration, then power-down from 8.5 to 10.5 us with the column at 2.0 V, and the wake; shows each decision and the analog power-down's edges, and ends with the code before and after, the output in power-down and the wake time |
 | `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER`, recorded in `doc/records` under the commit that ran it |
 | `make layout` | draws every analog block with Magic into `build/layout`, one script a block |
 | `make pex` | extracts every drawn block and prints each block's own row on its extraction beside its schematic, then the core's open-loop gain, unity-gain frequency and phase margin at tt in the macro |
@@ -149,6 +151,7 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make cal-wide CORNER=tt` | the whole macro's calibration on transistors with -14 and +14 mV placed in series with S_cp, and the offset left by each |
 | `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
 | `make flow` | the calibration logic through Yosys and the OpenROAD flow at the slow and fast corners |
+| `make logic-netlist` | the flow, then the routed logic as the kit's transistors in `build/logic/cal_sar.spice`, which the power-down bench runs |
 | `make datasheet` | `doc/datasheet.md` and its plots, from the last `make signoff` and the records |
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
@@ -175,9 +178,9 @@ OPEN means that everything that failed stands in `signoff/pending`.
 | folder | contents |
 | --- | --- |
 | `xschem/` | leaf cells; `trim_dac.sch` is typed out by `trim_dac.tcl` |
-| `spice/` | hand-written `ota_core`, `sibling_ota` and the co-simulation cell `cal_sar_io` |
+| `spice/` | hand-written `ota_core`, `sibling_ota`, the co-simulation cell `cal_sar_io`, and `cal_sar_cells.spice`, which puts the routed logic behind the same pins |
 | `layout/` | one Magic script a drawn block (`ota_core.tcl` with its parts, the stages and the trim DAC, and one a leaf), the shared drawing procedures (`stages.tcl`) and the netlist reader |
-| `rtl/` | `cal_sar` and its d_cosim wrapper |
+| `rtl/` | `cal_sar`, its clock gate (the kit's sg13g2_lgcp_1 in synthesis) and its d_cosim wrapper |
 | `tb/` | ngspice benches; `tb/logic` holds the Icarus benches; `tb/crossings.toml` and `tb/records.toml` are the configurations of runs kept out of CI |
 | `flow/` | the OpenROAD flow's configuration, constraints and driving script |
 | `tools/` | measurement code run by the benches (coherent DFT and THD, cycle count, offset, layout rules) |

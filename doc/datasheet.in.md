@@ -15,7 +15,8 @@ named beside each table. Every analog block (the op-amp core with both stages,
 Cc, Rz and the trim DAC, the bias mirror, the feedback network, the input
 switches, the sampling latch and both level shifters) is simulated from its
 drawn and extracted layout (capacitance only). The calibration logic runs as
-RTL through d_cosim.
+RTL through d_cosim, except in the power-down current row, where it is the
+routed block as the kit's transistors.
 
 ## Ports
 
@@ -30,6 +31,7 @@ RTL through d_cosim.
 | out | output | avdd | gain-of-two output, 2 pF load |
 | clk | input | dvdd | 10 MHz calibration clock |
 | rst_n | input | dvdd | reset, active low; its release starts the calibration |
+| pd | input | dvdd | power-down, active high; may move at any time |
 | done | output | dvdd | high once the trim code is fixed |
 | code0 to code5 | output | dvdd | kept trim code, mid-scale 32 |
 
@@ -48,6 +50,39 @@ The input range is measured at 3.0 V and -20 C at ss, where it is narrowest.
 The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -20 C, wcs
 passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 
+## Operation
+
+**Start-up.** The release of rst_n starts the calibration: the inputs are
+tied to vcm, and a search of six decisions, ten clock cycles each, fixes the
+trim code within 64 cycles of the 10 MHz clock. done then rises, the code
+stays on code0 to code5, and the column is switched in.
+
+**Power-down.** pd passes a two-flop synchroniser in the logic. A search in
+progress stops there: the code returns to mid-scale and the search is owed.
+On the next edge the analog power-down rises from a flop and reaches the
+analog blocks through a level shifter. In power-down a series switch opens
+the ibias pin ahead of the bias diode and its filter, nbias is held at vss,
+pbias and pcas at avdd, and a PMOS in stage 2 holds out1 at avdd, so that
+the output device is off and the output rests at vcm through the feedback
+network (@PD_OUT@ mV from vcm at tt, wake bench). Then the clock stops at the
+kit's integrated clock gate (sg13g2_lgcp_1), so that the logic draws only
+leakage and the clock gate's own input stage. A reset held low with pd high
+is a biased state: the analog powers down again on the release.
+
+**Wake.** pd falling opens the clock gate without a clock (its latch is the
+first synchroniser stage), and the analog power-down falls three cycles
+later. After done, the code and done are kept and no calibration runs: the
+output is back within 0.78 mV of its value before power-down @WAKE@ us after
+pd falls at tt (wake bench). On the way, the output swings once towards
+0.8 V for about 100 ns while stage 2's sink returns before stage 1. A search
+that pd interrupted, and a reset released in power-down, restart from
+mid-scale 64 cycles after the analog power-down falls, once the bias is back.
+
+Power-down and wake at tt, the column held at 2.0 V (wake bench, extracted
+blocks, logic in d_cosim):
+
+![power-down and wake](datasheet_wake.png)
+
 ## Results
 
 Worst is the run nearest the limit, over corners and mismatch seeds.
@@ -57,6 +92,39 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 The noise row is referred to the column source, so it holds the 10 kOhm source
 and the feedback divider as well as the op-amp. ngspice's .noise gives the
 noise of the op-amp in its normal mode, with the switches static.
+
+## ADC driver
+
+The SAR converter's sampling capacitor, the specification's 2 pF, meets out
+through 100 Ohm at the start of each acquisition while it still holds the
+far end of the range: 0.8 V when the output sits at 2.4 V, and the reverse.
+The output and the capacitor are within 0.78 mV (half an LSB of 1.6 V in 10
+bits) of their final value @KICK_RISE@ ns (rising) and @KICK_FALL@ ns
+(falling) after the kick at tt, against a 1 MS/s converter's 250 ns
+acquisition (kick bench, extracted blocks):
+
+![settling after the sampling kick](datasheet_kick.png)
+
+Figures at each corner (kick, slew and rejection benches, extracted blocks;
+the slew rate is the average slope from 20 to 80 % of a 1.6 V step into
+2 pF; PSRR is the avdd rejection in the gain-of-two loop referred to the
+input, CMRR the open-loop rejection from the voltages at both op-amp
+inputs, both without mismatch):
+
+@ADC@
+
+Supply and common-mode rejection against frequency at tt (rejection bench,
+extracted blocks):
+
+![PSRR and CMRR](datasheet_rejection.png)
+
+The trimmed offset over temperature, at tt over 10 mismatch seeds: each
+sample is trimmed once at 27 C by a search by .op with the code on sources,
+on the op-amp fixture, then read at -20 and 85 C on the same netlist, and at
+27 C again at the end to show that the mismatch draws were kept (drift
+bench, extracted blocks):
+
+@DRIFT@
 
 ## Curves
 
