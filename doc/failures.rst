@@ -416,14 +416,24 @@ Output port joined to nothing in the logic's netlist
   With no output buffers in the routed logic, s_in and round are one flop
   and one net, and openroad's CDL lists both ports with round joined to
   nothing. In the power-down bench the floating round line sat between the
-  rails at its level shifter, which drew 3.8 uA from avdd at tt and upset
-  the run's time step. The outputs keep their buffers, and the netlist's
-  converter now fails on a port that no instance reaches.
+  rails at its level shifter, which drew 3.8 uA from avdd at tt. The outputs
+  keep their buffers, and the netlist's converter now fails on a port that
+  no instance reaches.
 
 Operating point of the routed logic
   The power-down bench, with some 2,300 transistors of routed logic and its
   flops, found no operating point at tt. Every source now rises from 0 V over
   the first 0.1 us, where the operating point is found at once.
+
+Time step lost at a clock edge in power-down
+  At tt the same bench then stopped with "timestep too small" at a rising
+  clock edge in power-down, at 2.75 us on the bias mirror's gate, and after
+  a capacitance and a leakage resistor were put on the opened bias line, at
+  3.15 us on vcm; reltol 1e-3 moved it to 2.35 us. With trapezoidal
+  integration in place of gear the run ends, and reads 0.20 uA at tt. The
+  bench keeps the line's 1 pF and 10 GOhm, which a chip's bias line has,
+  and integrates by the trapezoidal rule; its figures are averages of the
+  supplies' charge over whole clock periods.
 
 A comparison that wrote a file
   ``let done_kept = done_end > half`` in the wake bench was read by ngspice as
@@ -464,7 +474,8 @@ Power-down current at ff
 
   1. The clock gate in front of the logic as first routed: 2.71 uA.
   2. A clock tree of sg13g2_buf_1 and no input buffers: 2.55 uA. This is
-     the routed logic now.
+     the routed logic now; the bench as it now integrates reads 2.585 uA
+     at ff, 0.204 uA at tt and 0.109 uA at ss.
   3. Hold repair to a 0.02 ns margin, 35 delay cells: 2.25 uA, but the
      routed hold slack at the fast corner fell to -0.0012 ns, so the margin
      stays at 0.1 ns.
@@ -475,4 +486,4 @@ Power-down current at ff
   and 85 C. Meeting it needs the logic's supply cut in power-down, with the
   code and done kept in avdd-domain latches, which is a change of the
   macro's plan. The row stays unmet in signoff/pending with its three
-  attempts; at tt and ss it is met (power-down bench, see the README).
+  attempts; at tt and ss it is met.

@@ -23,8 +23,7 @@ xreference gate gate reference_supply reference_supply sg13_hv_pmos w=8u l=4u ng
 xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
 * the bias line's wiring to the pin and its leakage, 0.33 nA at 3.3 V, which
 * counts in the mirror's share; with the pin open in power-down the line is
-* otherwise held by the devices' leakage alone, and ngspice's time step
-* collapsed there at tt, with or without the capacitance
+* otherwise held by the devices' leakage alone
 cline ibias 0 1p
 rline ibias 0 10G
 
@@ -57,7 +56,11 @@ ccode3 code3 0 10f
 ccode4 code4 0 10f
 ccode5 code5 0 10f
 
-.options method=gear reltol=1e-4
+* trapezoidal integration: with gear, ngspice's time step collapsed at a
+* clock edge in power-down at tt (at 2.35 to 3.15 us, on vcm, ibias or the
+* mirror's gate by turns), with reltol 1e-4 or 1e-3; the figures are
+* averages of the supplies' charge over whole periods
+.options method=trap reltol=1e-4
 .tran 1n {to} 0 10n
 
 .control
