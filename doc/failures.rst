@@ -430,7 +430,7 @@ Time step lost at a clock edge in power-down
   clock edge in power-down, at 2.75 us on the bias mirror's gate, and after
   a capacitance and a leakage resistor were put on the opened bias line, at
   3.15 us on vcm; reltol 1e-3 moved it to 2.35 us. With trapezoidal
-  integration in place of gear the run ends, and reads 0.20 uA at tt. The
+  integration in place of gear the run ends, and read 0.20 uA at tt. The
   bench keeps the line's 1 pF and 10 GOhm, which a chip's bias line has,
   and integrates by the trapezoidal rule; its figures are averages of the
   supplies' charge over whole clock periods.
@@ -474,8 +474,9 @@ Power-down current at ff
 
   1. The clock gate in front of the logic as first routed: 2.71 uA.
   2. A clock tree of sg13g2_buf_1 and no input buffers: 2.55 uA. This is
-     the routed logic now; the bench as it now integrates reads 2.585 uA
-     at ff, 0.204 uA at tt and 0.109 uA at ss.
+     the routed logic now; the bench as it now runs (trapezoidal rule,
+     average over 2.5 to 3.5 us) reads 2.579 uA at ff, 0.202 uA at tt and
+     0.115 uA at ss.
   3. Hold repair to a 0.02 ns margin, 35 delay cells: 2.25 uA, but the
      routed hold slack at the fast corner fell to -0.0012 ns, so the margin
      stays at 0.1 ns.

@@ -63,6 +63,12 @@ foreach case 1 2
   echo "kick_{$direction}_top_ns = $&top_ns"
   echo "kick_{$direction}_final_v = $&final_out"
   echo "kick_{$direction}_return_mv = $&return_mv"
+  meas tran final_vcm avg v(vcm) from=$&late to=$&stop
+  meas tran final_column avg v(column) from=$&late to=$&stop
+  let out_span = final_out - final_vcm
+  let in_span = final_column - final_vcm
+  set out_span_{$direction} = "$&out_span"
+  set in_span_{$direction} = "$&in_span"
 
   * the acquisition on a uniform grid, from 20 ns before the switch closes
   * to its end
@@ -82,5 +88,11 @@ setscale delay_ns
 set wr_singlescale
 set wr_vecnames
 wrdata kick.txt out_rise top_rise out_fall top_fall
+
+* closed-loop gain from the two settled outputs, the column at 2.0 and 1.2 V,
+* so that the input offset cancels; both sides are taken against vcm at the
+* pin, which moves 2 mV through its 100 Ohm source with the divider's current
+let closed_loop_gain = ($out_span_rise - $out_span_fall) / ($in_span_rise - $in_span_fall)
+echo "closed_loop_gain = $&closed_loop_gain"
 .endc
 .end

@@ -3,7 +3,7 @@ powerdown: supply currents of the whole macro in power-down, logic as the flow's
 .include $ROOT/build/logic/cal_sar.spice
 .include $ROOT/spice/cal_sar_cells.spice
 .include $ROOT/spice/sibling_ota.spice
-.param ramp=0.1u release=0.3u rise=0.5u from=3.5u to=4.5u
+.param ramp=0.1u release=0.3u rise=0.5u from=2.5u to=3.5u
 .csparam from={from}
 .csparam to={to}
 
@@ -67,8 +67,9 @@ ccode5 code5 0 10f
 run
 wrdata powerdown.txt v(pd) v(xmacro.pd_on) v(out) v(vcm) v(ibias) i(vavdd) i(vdvdd) i(vmirror)
 
-* each supply's current, averaged over whole clock periods once the analog has
-* collapsed: at ff the avdd current is within 10 % of its floor 3 us after pd
+* each supply's current, averaged over ten whole clock periods once the analog
+* has collapsed: at ff the avdd current is within 2.5 nA of its floor 2 us
+* after pd, where the output has come within 0.2 mV of vcm
 meas tran avdd_a avg i(vavdd) from=$&from to=$&to
 meas tran dvdd_a avg i(vdvdd) from=$&from to=$&to
 meas tran ibias_a avg i(vmirror) from=$&from to=$&to

@@ -6,7 +6,10 @@ gain-of-two stage, and swings 1.6 Vpp (0.8 to 2.4 V) around a 1.6 V
 common-mode reference. At power-up it trims its own input offset: the inputs
 are tied to vcm, a sampling latch reads the sign of the output, and a
 successive-approximation search in 1.2 V logic sets a 6-bit current DAC at the
-first-stage mirror nodes.
+first-stage mirror nodes. A pd pin powers the macro down: the logic stops any
+search, opens the bias pin and turns every analog current off, then stops its
+own clock at the kit's clock gate; on a wake after calibration the code is
+kept and the output returns within half an LSB in about a microsecond.
 
 The op-amp is a Miller-compensated two-stage amplifier on thick-oxide devices.
 The first stage is a five-transistor OTA with an sg13_hv NMOS pair and a PMOS
@@ -123,7 +126,7 @@ the calibration logic. The bias mirror's NMOS legs sit at their schematic
 finger widths on either side of the diode, with dummies, rather than
 interdigitated at one unit width: at a common unit the kit's width-dependent
 threshold moved nbias and cut the tail current by 8 to 25 %
-(`doc/failures.rst`).
+(Design failures, Drawn leaves).
 
 ![drawn ota_core](doc/ota_core.png)
 

@@ -67,7 +67,11 @@ the output device is off and the output rests at vcm through the feedback
 network (@PD_OUT@ mV from vcm at tt, wake bench). Then the clock stops at the
 kit's integrated clock gate (sg13g2_lgcp_1), so that the logic draws only
 leakage and the clock gate's own input stage. A reset held low with pd high
-is a biased state: the analog powers down again on the release.
+is a biased state: the analog powers down again on the release. The current
+in power-down is in the results (powerdown bench, with the routed logic as
+the kit's transistors): the analog blocks draw a few nA, and at ff and 85 C
+the logic's leakage alone passes the 1 uA row, which stays open in
+signoff/pending with three attempts.
 
 **Wake.** pd falling opens the clock gate without a clock (its latch is the
 first synchroniser stage), and the analog power-down falls three cycles
