@@ -362,7 +362,7 @@ power-down mode and the ADC-driver rows.
        logic's share comes from the flow's netlist as transistors.
      - powerdown bench with the routed block from ``make logic-netlist``
        as the kit's transistors, row powerdown_current at every corner. It
-       found the logic's leakage at ff and 85 C, 2.6 uA, past the whole
+       found the logic's leakage at ff and 85 C, 2.8 uA, past the whole
        row: see Design failures, Power-down current at ff.
    * - 29
      - Power-down straight from the pin can unbias the latch before the

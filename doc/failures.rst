@@ -430,10 +430,13 @@ Time step lost at a clock edge in power-down
   clock edge in power-down, at 2.75 us on the bias mirror's gate, and after
   a capacitance and a leakage resistor were put on the opened bias line, at
   3.15 us on vcm; reltol 1e-3 moved it to 2.35 us. With trapezoidal
-  integration in place of gear the run ends, and read 0.20 uA at tt. The
-  bench keeps the line's 1 pF and 10 GOhm, which a chip's bias line has,
-  and integrates by the trapezoidal rule; its figures are averages of the
-  supplies' charge over whole clock periods.
+  integration in place of gear that deck ran to its end, but a shorter one
+  stopped at 0.55 us, on pd; abstol 1e-11 and gmin 1e-11 did not help,
+  and rshunt 1e13 moved the stop to 2.35 us. With the clock's edges at 2 ns
+  in place of 1 ns, as in the latch bench, every deck ran to its end. The
+  bench keeps the bias line's 1 pF and 10 GOhm, which a chip's bias line
+  has, the trapezoidal rule and the 2 ns edges; its figures are averages of
+  the supplies' charge over whole clock periods.
 
 A comparison that wrote a file
   ``let done_kept = done_end > half`` in the wake bench was read by ngspice as
@@ -474,9 +477,9 @@ Power-down current at ff
 
   1. The clock gate in front of the logic as first routed: 2.71 uA.
   2. A clock tree of sg13g2_buf_1 and no input buffers: 2.55 uA. This is
-     the routed logic now; the bench as it now runs (trapezoidal rule,
-     average over 2.5 to 3.5 us) reads 2.579 uA at ff, 0.202 uA at tt and
-     0.115 uA at ss.
+     the routed logic now. The bench as it now runs (the reset released
+     in power-down, 2 ns clock edges, the trapezoidal rule, an average over
+     2.5 to 3 us) reads 2.780 uA at ff, 0.232 uA at tt and 0.112 uA at ss.
   3. Hold repair to a 0.02 ns margin, 35 delay cells: 2.25 uA, but the
      routed hold slack at the fast corner fell to -0.0012 ns, so the margin
      stays at 0.1 ns.

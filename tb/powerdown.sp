@@ -3,7 +3,7 @@ powerdown: supply currents of the whole macro in power-down, logic as the flow's
 .include $ROOT/build/logic/cal_sar.spice
 .include $ROOT/spice/cal_sar_cells.spice
 .include $ROOT/spice/sibling_ota.spice
-.param ramp=0.1u release=0.3u rise=0.5u from=2.5u to=3.5u
+.param ramp=0.1u rise=0.15u release=0.2u from=2.5u to=3u
 .csparam from={from}
 .csparam to={to}
 
@@ -33,9 +33,17 @@ rcm vcmsrc vcm 100
 vin src 0 pwl(0 0 {ramp} 1.6)
 rsrc src vin 10k
 
-* 10 MHz clock through the whole run, reset released, then power-down in the
-* middle of the first search, all with 1 ns edges
-vclk clksrc 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
+* 10 MHz clock through the whole run, and the reset released in power-down:
+* pd rises once the supplies are up, before the release, so the logic powers
+* the analog down on the release and no search starts; a search that pd
+* stops leaves the same registers (no search, the code at mid-scale, the
+* analog powered down). With pd high from power-up, ngspice's time step
+* collapsed at ss 30 ns into the supplies' ramp, on the ibias node.
+* The clock has 2 ns edges, as in the latch bench: with 1 ns edges the time
+* step collapsed at tt at a clock edge in power-down (at 0.55 us, on pd, in
+* this deck, and elsewhere in earlier ones) with gear or trapezoidal
+* integration, reltol 1e-4 or 1e-3, abstol 1e-11 or gmin 1e-11
+vclk clksrc 0 pulse(0 {dvdd} 50n 2n 2n 48n 100n)
 rclk clksrc clk 100
 vrst rstsrc 0 pwl(0 0 {release} 0 {release + 1n} {dvdd})
 rrst rstsrc rst_n 100
@@ -67,9 +75,8 @@ ccode5 code5 0 10f
 run
 wrdata powerdown.txt v(pd) v(xmacro.pd_on) v(out) v(vcm) v(ibias) i(vavdd) i(vdvdd) i(vmirror)
 
-* each supply's current, averaged over ten whole clock periods once the analog
-* has collapsed: at ff the avdd current is within 2.5 nA of its floor 2 us
-* after pd, where the output has come within 0.2 mV of vcm
+* each supply's current, averaged over five whole clock periods once the
+* analog has collapsed, about 2 us after the analog power-down rises
 meas tran avdd_a avg i(vavdd) from=$&from to=$&to
 meas tran dvdd_a avg i(vdvdd) from=$&from to=$&to
 meas tran ibias_a avg i(vmirror) from=$&from to=$&to
