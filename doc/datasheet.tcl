@@ -564,8 +564,17 @@ package require json
 set block_table "| block | instances | area (um2) | own row | limit | worst | verdict |\n"
 append block_table "| --- | --- | --- | --- | --- | --- | --- |\n"
 set total 0.0
-foreach {block count} {ota_core 1 bias_mirror 1 feedback_network 1 input_switch 4
-        sampling_latch 1 level_up 12 level_down 1} {
+# instances of each block in the macro, counted from its netlist, where a
+# call's last word (on its last continuation line) names the block
+set macro_text [slurp [file join $root spice sibling_ota.spice]]
+foreach block {ota_core bias_mirror feedback_network input_switch sampling_latch level_up level_down} {
+    set count [regexp -all -line "^(?:x|\\+)\\S*.*\\s$block\\s*\$" $macro_text]
+    if {$count == 0} {
+        fail "spice/sibling_ota.spice has no instance of $block"
+    }
+    lappend instances $block $count
+}
+foreach {block count} $instances {
     set report [json::json2dict [slurp [file join [file dirname $run] $block report.json]]]
     set values [dict get $report figures]
     if {![dict exists $values $block.area_um2]} {

@@ -445,3 +445,18 @@ power-down mode and the ADC-driver rows.
      - model_fit bench at every corner in CI, which prints rb_kohm and
        cb_pf; tests/model.test recovers a known branch from its
        admittance.
+   * - 37
+     - The new rows would take CI past 30 minutes: a wake row with seeds at
+       three corners and a drift row on the whole macro would add 40 to 60
+       calibrations.
+     - serious
+     - The wake row takes one calibration a corner; drift runs by .op on
+       the op-amp fixture; the new faults aim at short benches (the out1
+       pull-up at the analog power-down bench, the restart at the Icarus
+       bench); the whole-macro power-down run with the logic as transistors
+       was timed before it entered CI, at 4 to 5 minutes a corner with
+       three corners side by side.
+     - CI time, recorded: the CI run of commit bd7aaba took 1,878 s on
+       eight cores, past the 30 minutes; see Design failures, CI time with
+       the power-down and ADC-driver rows. The miss stands in
+       signoff/pending.

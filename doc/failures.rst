@@ -491,3 +491,19 @@ Power-down current at ff
   code and done kept in avdd-domain latches, which is a change of the
   macro's plan. The row stays unmet in signoff/pending with its three
   attempts; at tt and ss it is met.
+
+CI time with the power-down and ADC-driver rows
+  The first CI run with the new rows, at commit e74e39e, took 1,951 s on
+  eight cores, past the 30 minutes that CI aims at. signoff runs the
+  specification's rows first, so the project's power-down runs (450 to
+  475 s a corner under load, the logic as transistors) and wake runs started
+  last and set the end of the spec check at 1,417 s; the faults check then
+  took 415 s, of which the missing R1 unit's two THD runs took 245 s. That
+  fault now fails a closed-loop gain row on the kick bench (some 25 s a
+  corner), and the power-down bench averages five periods after a reset
+  released in power-down, in place of ten after a stopped search: its runs
+  took 346 to 441 s under load. The CI run of commit bd7aaba took 1,878 s,
+  still past the aim: the spec check took 1,434 s and the faults check
+  329 s, set now by the rounding and bias-diode faults, which run through
+  the fitted model (about 5 minutes each). The miss stands in
+  signoff/pending.

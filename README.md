@@ -41,16 +41,20 @@ own layout. Each run's `cells.spice` holds the extracted blocks. Each drawn
 block also has a configuration of its own, `signoff/BLOCK.toml`, with its DRC,
 LVS, extraction and one row on that block alone.
 
-The figures below come from the CI run of commit bb8e556 on 2026-12-26
+The figures below come from the CI run of commit bd7aaba on 2026-12-26
 (`.ci/run` on a clean clone with a copy of the shared documents beside it,
-1,027 s wall on eight cores), whose verdicts were SIGNOFF PASS for all eight
-configurations. Worst is the corner or mismatch sample nearest the limit. The
-netlist column says what was simulated: every analog block extracted, the
-drawn blocks' GDS, the Verilog-A model fitted at the same corner from the
-extracted blocks, the RTL, or the routed logic. `doc/datasheet.md` lists every
-row with its typical figure. The faults check planted all five faults of the
-macro's configuration and the one of the feedback network's, and each failed
-its row.
+1,878 s wall on eight cores, past the 30 minutes that CI aims at), whose
+verdicts were SIGNOFF PASS for the seven drawn blocks' configurations and
+SIGNOFF OPEN for the macro's, whose one failed row, the power-down current
+at ff, stands in `signoff/pending`. Worst is the corner or mismatch sample
+nearest the limit. The netlist column says what was simulated: every analog
+block extracted, the drawn blocks' GDS, the Verilog-A model fitted at the
+same corner from the extracted blocks, the RTL, the routed logic, or, for
+the power-down current, every analog block extracted with the routed logic
+as the kit's transistors. `doc/datasheet.md` lists every row with its
+typical figure. The faults check planted all seven faults of the macro's
+configuration and the one of the feedback network's, and each failed its
+row.
 
 | row | limit | worst | at | netlist |
 | --- | --- | --- | --- | --- |
@@ -60,44 +64,71 @@ its row.
 | phase margin, gain of two | >= 55 deg | 61.78 deg | ff | extracted blocks |
 | THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.56 dBc | ss | extracted blocks |
 | THD stretch | <= -70 dBc | -76.18 dBc | tt | extracted blocks |
-| offset after calibration, 10 seeds a corner | >= -0.6 and <= 0.6 mV | 0.3091 mV | ff sample 1 | extracted blocks |
-| offset before trim, sigma | none | 1.125 mV | tt, sigma of 10 samples | extracted blocks |
+| offset after calibration, 10 seeds a corner | >= -0.6 and <= 0.6 mV | 0.2119 mV | tt sample 3 | extracted blocks |
+| offset before trim, sigma | none | 0.938 mV | tt, sigma of 10 samples | extracted blocks |
 | trim range, shorter side | >= 15 mV | 16.91 mV | ss | extracted blocks |
 | cycles from reset release to code fixed | <= 64 | 63  | tt, ss, ff alike | extracted blocks |
 | input noise at 100 kHz | <= 30 nV/rtHz | 24.82 nV/rtHz | ff | extracted blocks |
 | power | <= 3 mW | 1.729 mW | tt | extracted blocks |
 | lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9164 V | ss temp=-20 vdd=3.0 | extracted blocks |
-| highest input common mode, 3.0 V, -20 C | >= 2 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted blocks |
+| highest input common mode, 3.0 V, -20 C | >= 2.0 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted blocks |
 | whole macro at tt, calibration then sine | <= -60 dBc | -76.18 dBc | tt | extracted blocks |
 | whole macro at every corner | <= -60 dBc | -75.55 dBc | ss | extracted blocks |
-| model THD against the transistors | <= 4 dB | 0.101 dB | ss | model |
+| model THD against the transistors | <= 4 dB | 0.1008 dB | ss | model |
 | model SFDR, 4096 points (stretch) | >= 72 dB | 76.14 dB | tt | model |
 | logic bench failures | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | outputs unknown after reset | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
-| setup slack, slow and fast, 5 % derate | >= 0 ns | 78.32 ns | slow and fast | routed logic |
-| hold slack, slow and fast, 5 % derate | >= 0 ns | 0.1086 ns | slow and fast | routed logic |
+| setup slack, slow and fast, 5 % derate | >= 0 ns | 77.84 ns | slow and fast | routed logic |
+| hold slack, slow and fast, 5 % derate | >= 0 ns | 0.0974 ns | slow and fast | routed logic |
 | routing violations | <= 0 | 0  | one layout | routed logic |
+| power-down current, logic as transistors, clock running (project) | <= 1 uA | 2.78 uA | ff | extracted blocks, logic as routed transistors |
+| power-down current of the analog alone (project) | <= 1 uA | 0.004344 uA | ff | extracted blocks |
+| wake, pd falling to within 0.78 mV (project) | <= 5 us | 1.214 us | ss | extracted blocks |
+| code moved by a wake (project) | <= 0 | 0  | tt, ss, ff alike | extracted blocks |
+| done kept through a wake (project) | >= 1 | 1  | tt, ss, ff alike | extracted blocks |
 | rounding move over one step (project) | >= 0.35 and <= 0.65 | 0.4907  | ss | extracted blocks |
-| make-before-break at the switch gates (project) | >= 50 ns | 101.5 ns | ff sample 10 | extracted blocks |
+| make-before-break at the switch gates (project) | >= 50 ns | 101.5 ns | ff sample 4 | extracted blocks |
 | sampling latch offset with kickback (project) | >= -0.5 and <= 0.5 mV | 0.128 mV | ff | extracted blocks |
 | kick on vcm after a strobe edge (project) | <= 5 mV | 1.837 mV | ff | extracted blocks |
 | output amplitude, THD bench (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
 | output amplitude, whole macro (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
 | DAC cascode VSD (project) | >= 0.25 V | 0.339 V | ff | extracted blocks |
 | DAC source VSD (project) | >= 0.25 V | 0.3013 V | ss | extracted blocks |
-| macro output drift between record periods (project) | <= 0.08 mV | 0.01347 mV | ss | extracted blocks |
 | LU.b, N+ to nearest substrate tie (project) | <= 20 um | 8.275 um | one layout a block | drawn blocks |
 | spaces beside wide metal under rule (project) | <= 0 | 0  | one layout a block | drawn blocks |
 | smallest margin beside wide metal (project) | >= 0 um | 0.06 um | one layout a block | drawn blocks |
 | code error at k + 0.3 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
 | code error at k + 0.7 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
+| settling after the sampling kick, out at 2.4 V (project) | <= 250 ns | 67.01 ns | ff | extracted blocks |
+| settling after the sampling kick, out at 0.8 V (project) | <= 250 ns | 80.49 ns | ss | extracted blocks |
+| closed-loop DC gain (project) | >= 1.99 and <= 2.01 | 1.999  | ff | extracted blocks |
+| slew rate, rising (project) | >= 10 V/us | 20.32 V/us | ss | extracted blocks |
+| slew rate, falling (project) | >= 10 V/us | 12.98 V/us | ss | extracted blocks |
+| PSRR of avdd at 100 kHz, input-referred (project) | >= 40 dB | 47.31 dB | ss | extracted blocks |
+| CMRR at 100 kHz, open loop (project) | >= 60 dB | 92.62 dB | ff | extracted blocks |
+| trimmed offset at -20 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | 0.2121 mV | tt sample 6 | extracted blocks |
+| trimmed offset at 85 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | 0.3562 mV | tt sample 3 | extracted blocks |
+| 27 C offset read again after both (project) | >= -0.01 and <= 0.01 mV | 2.064e-07 mV | tt sample 4 | extracted blocks |
+| nbias shift from -20 to 85 C (project) | >= 30 mV | 67.42 mV | tt sample 4 | extracted blocks |
 | fitted unity-gain frequency (project) | >= 16 MHz | 20.69 MHz | ss | model |
+| macro output drift between record periods (project) | <= 0.08 mV | 0.01347 mV | ss | extracted blocks |
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
 and the feedback divider as well as the op-amp. The op-amp's own share is 13.0
 to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
-`doc/long_runs.rst`). Rows marked "project" are the project's own. Nothing
-stands in `signoff/pending`. The long runs outside CI (`doc/long_runs.rst`)
+`doc/long_runs.rst`). Rows marked "project" are the project's own.
+
+The power-down current is met at tt (0.232 uA) and ss (0.112 uA) and missed
+at ff and 85 C (2.780 uA against 1 uA), where the routed logic's leakage at
+1.32 V alone passes the row: its 33 flops leak 0.69 uA and the hold delay
+cells 0.82 uA there, while the analog blocks and the bias mirror draw a few
+nA. Three attempts (the clock tree, the port buffers, the hold margin) are
+recorded in `doc/records` and in the design failures; the row stands in
+`signoff/pending`, and meeting it needs the logic's supply cut in
+power-down with the code kept in the avdd domain. CI took 1,878 s, past its
+30 minutes, which also stands in `signoff/pending`.
+
+The long runs outside CI (`doc/long_runs.rst`)
 add the calibration through the fitted model at every offset in +/-15 mV at
 tt, ss and ff (commit 58f7bd3, with only the core drawn), which kept the
 nearest code or, within 0.02 step of a tie, the one beside it; the
@@ -118,10 +149,10 @@ and over 10 mismatch seeds for the divider):
 | feedback_network | 1 | 1,764 um2 | divider ratio against one half, 10 seeds | >= -0.2 and <= 0.2 % | -0.08116 % |
 | input_switch | 4 | 166 um2 | largest on-resistance over 1.2 to 2.0 V | <= 1 kOhm | 536.7 Ohm |
 | sampling_latch | 1 | 5,221 um2 | offset with kickback at the operating point | >= -0.5 and <= 0.5 mV | 0.128 mV |
-| level_up | 12 | 352 um2 | delay, avdd 3.0 and 3.6 V | <= 10 ns | 3.251 ns |
+| level_up | 13 | 352 um2 | delay, avdd 3.0 and 3.6 V | <= 10 ns | 3.251 ns |
 | level_down | 1 | 44 um2 | delay | <= 10 ns | 0.7879 ns |
 
-Counted once per instance, the drawn analog blocks take 51,799 um2, without
+Counted once per instance, the drawn analog blocks take 52,151 um2, without
 the calibration logic. The bias mirror's NMOS legs sit at their schematic
 finger widths on either side of the diode, with dummies, rather than
 interdigitated at one unit width: at a common unit the kit's width-dependent

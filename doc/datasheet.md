@@ -10,12 +10,13 @@ the inputs are tied to vcm, a sampling latch reads the sign of the output, and
 a successive-approximation search in 1.2 V logic sets a 6-bit current DAC at
 the first stage's mirror nodes within 64 cycles of a 10 MHz clock.
 
-The figures below come from the signoff run of commit bb8e556 on 2026-12-26 and from the records
+The figures below come from the signoff run of commit bd7aaba on 2026-12-26 and from the records
 named beside each table. Every analog block (the op-amp core with both stages,
 Cc, Rz and the trim DAC, the bias mirror, the feedback network, the input
 switches, the sampling latch and both level shifters) is simulated from its
 drawn and extracted layout (capacitance only). The calibration logic runs as
-RTL through d_cosim.
+RTL through d_cosim, except in the power-down current row, where it is the
+routed block as the kit's transistors.
 
 ## Ports
 
@@ -30,6 +31,7 @@ RTL through d_cosim.
 | out | output | avdd | gain-of-two output, 2 pF load |
 | clk | input | dvdd | 10 MHz calibration clock |
 | rst_n | input | dvdd | reset, active low; its release starts the calibration |
+| pd | input | dvdd | power-down, active high; may move at any time |
 | done | output | dvdd | high once the trim code is fixed |
 | code0 to code5 | output | dvdd | kept trim code, mid-scale 32 |
 
@@ -48,6 +50,43 @@ The input range is measured at 3.0 V and -20 C at ss, where it is narrowest.
 The corners are tt (3.3 V, 1.2 V, 27 C), ss (3.0 V, 1.08 V, -20 C, wcs
 passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 
+## Operation
+
+**Start-up.** The release of rst_n starts the calibration: the inputs are
+tied to vcm, and a search of six decisions, ten clock cycles each, fixes the
+trim code within 64 cycles of the 10 MHz clock. done then rises, the code
+stays on code0 to code5, and the column is switched in.
+
+**Power-down.** pd passes a two-flop synchroniser in the logic. A search in
+progress stops there: the code returns to mid-scale and the search is owed.
+On the next edge the analog power-down rises from a flop and reaches the
+analog blocks through a level shifter. In power-down a series switch opens
+the ibias pin ahead of the bias diode and its filter, nbias is held at vss,
+pbias and pcas at avdd, and a PMOS in stage 2 holds out1 at avdd, so that
+the output device is off and the output rests at vcm through the feedback
+network (2.958 mV from vcm at tt, wake bench). Then the clock stops at the
+kit's integrated clock gate (sg13g2_lgcp_1), so that the logic draws only
+leakage and the clock gate's own input stage. A reset held low with pd high
+is a biased state: the analog powers down again on the release. The current
+in power-down is in the results (powerdown bench, with the routed logic as
+the kit's transistors): the analog blocks draw a few nA, and at ff and 85 C
+the logic's leakage alone passes the 1 uA row, which stays open in
+signoff/pending with three attempts.
+
+**Wake.** pd falling opens the clock gate without a clock (its latch is the
+first synchroniser stage), and the analog power-down falls three cycles
+later. After done, the code and done are kept and no calibration runs: the
+output is back within 0.78 mV of its value before power-down 1.094 us after
+pd falls at tt (wake bench). On the way, the output swings once towards
+0.8 V for about 100 ns while stage 2's sink returns before stage 1. A search
+that pd interrupted, and a reset released in power-down, restart from
+mid-scale 64 cycles after the analog power-down falls, once the bias is back.
+
+Power-down and wake at tt, the column held at 2.0 V (wake bench, extracted
+blocks, logic in d_cosim):
+
+![power-down and wake](datasheet_wake.png)
+
 ## Results
 
 Worst is the run nearest the limit, over corners and mismatch seeds.
@@ -56,12 +95,12 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | open-loop sign, +1 where the + input raises the output | >= 1  | 1 | tt | 1 | 1 | 1 | extracted blocks |
 | open-loop DC gain into 2 pF and the feedback network | >= 70 dB | 76.57 | ff | 77.05 | 76.57 | 77.09 | extracted blocks |
-| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 20.56 | ss | 21.03 | 20.56 | 21.05 | extracted blocks |
-| phase margin of the gain-of-two loop | >= 55 deg | 61.78 | ff | 62.99 | 61.78 | 64.22 | extracted blocks |
+| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 20.56 | ss | 21.04 | 20.56 | 21.06 | extracted blocks |
+| phase margin of the gain-of-two loop | >= 55 deg | 61.78 | ff | 62.98 | 61.78 | 64.22 | extracted blocks |
 | THD at 1.6 Vpp output and 100 kHz | <= -60 dBc | -75.56 | ss | -76.18 | -76.64 | -75.56 | extracted blocks |
 | THD at 1.6 Vpp output and 100 kHz, stretch | <= -70 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted blocks |
-| input offset after calibration, magnitude, every seed | >= -0.6 and <= 0.6 mV | 0.3091 | ff sample 1 | -0.2952 to 0.1546 | -0.2952 | 0.3091 | extracted blocks |
-| spread of the input offset before trim (stretch) | none  | 1.125 | tt, sigma of 10 samples | 1.125 | 1.125 | 1.128 | extracted blocks |
+| input offset after calibration, magnitude, every seed | >= -0.6 and <= 0.6 mV | 0.2119 | tt sample 3 | -0.1831 to 0.2119 | -0.1943 | 0.2119 | extracted blocks |
+| spread of the input offset before trim (stretch) | none  | 0.938 | tt, sigma of 10 samples | 0.938 | 0.9338 | 0.9445 | extracted blocks |
 | smaller of the two trim excursions from mid-scale | >= 15 mV | 16.91 | ss | 17.84 | 16.91 | 19.27 | extracted blocks |
 | clock cycles from reset release until the code is fixed | <= 64  | 63 | tt | 63 | 63 | 63 | extracted blocks |
 | input noise at 100 kHz, referred to the column source | <= 30 nV/rtHz | 24.82 | ff | 23.07 | 21.66 | 24.82 | extracted blocks |
@@ -70,15 +109,20 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | highest input common mode, at 3.0 V and -20 C | >= 2.0 V | 2.87 | ss temp=-20 vdd=3.0 | 2.885 | 2.87 | 2.895 | extracted blocks |
 | whole macro, calibration then 1.6 Vpp at 100 kHz | <= -60 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted blocks |
 | whole macro, calibration then 1.6 Vpp at 100 kHz, every corner | <= -60 dBc | -75.55 | ss | -76.18 | -76.64 | -75.55 | extracted blocks |
-| model THD against the transistors, same corner | <= 4 dB | 0.101 | ss | 0.07101 | 0.005185 | 0.101 | model, fitted from the extracted blocks |
+| model THD against the transistors, same corner | <= 4 dB | 0.1008 | ss | 0.07086 | 0.005368 | 0.1008 | model, fitted from the extracted blocks |
 | SFDR of the model over a 4096-point coherent record (stretch) | >= 72 dB | 76.14 | tt | 76.14 | 76.14 | 76.14 | model, fitted from the extracted blocks |
 | failed checks of the self-checking logic bench | <= 0  | 0 | no corner (Icarus) | 0 | 0 | 0 | RTL in Icarus |
 | outputs unknown after reset | <= 0  | 0 | no corner (Icarus) | 0 | 0 | 0 | RTL in Icarus |
-| worst setup slack of the routed logic, slow and fast corners | >= 0 ns | 78.32 | slow and fast | 78.32 | 78.32 | 78.32 | routed logic |
-| worst hold slack of the routed logic, slow and fast corners | >= 0 ns | 0.1086 | slow and fast | 0.1086 | 0.1086 | 0.1086 | routed logic |
+| worst setup slack of the routed logic, slow and fast corners | >= 0 ns | 77.84 | slow and fast | 77.84 | 77.84 | 77.84 | routed logic |
+| worst hold slack of the routed logic, slow and fast corners | >= 0 ns | 0.0974 | slow and fast | 0.0974 | 0.0974 | 0.0974 | routed logic |
 | violations left after detailed routing | <= 0  | 0 | no corner (one layout) | 0 | 0 | 0 | routed logic |
+| current from avdd, dvdd and the ibias mirror in power-down, logic as transistors, clk running at 10 MHz | <= 1 uA | 2.78 | ff | 0.2317 | 0.1116 | 2.78 | extracted blocks, logic as routed transistors |
+| current from avdd and the ibias mirror 3 us after the op-amp fixture (op-amp, bias, divider, switches and latch) enters power-down from the normal mode; the analog share of the power-down current | <= 1 uA | 0.004344 | ff | 0.002211 | 0.002026 | 0.004344 | extracted blocks |
+| pd falling after done to the output within 0.78 mV of its value before power-down, column held at 2.0 V, one calibration a corner | <= 5 us | 1.214 | ss | 1.094 | 0.6489 | 1.214 | extracted blocks |
+| difference between the code at the end of the wake and the code that calibration kept before power-down | <= 0  | 0 | tt | 0 | 0 | 0 | extracted blocks |
+| done high at the end of the wake, 1 when it is; no new calibration after a wake | >= 1  | 1 | tt | 1 | 1 | 1 | extracted blocks |
 | rounding move over one code step; both shift the offset the same way | >= 0.35 and <= 0.65  | 0.4907 | ss | 0.4913 | 0.4907 | 0.4921 | extracted blocks |
-| time that S_cn is closed before S_fb opens, at the switch gates, every decide edge | >= 50 ns | 101.5 | ff sample 10 | 101.8 | 101.5 | 102.8 | extracted blocks |
+| time that S_cn is closed before S_fb opens, at the switch gates, every decide edge | >= 50 ns | 101.5 | ff sample 4 | 101.8 | 101.5 | 102.8 | extracted blocks |
 | sampling latch offset with kickback at the operating point, out near vcm | >= -0.5 and <= 0.5 mV | 0.128 | ff | 0.109 | 0.071 | 0.128 | extracted blocks |
 | largest vcm excursion in the 20 ns after a strobe edge | <= 5 mV | 1.837 | ff | 1.103 | 0.587 | 1.837 | extracted blocks |
 | output amplitude of the THD bench; the THD rows stand for 1.6 Vpp out, a gain of two within 2.5 % | >= 1.56 and <= 1.64 Vpp | 1.595 | ff | 1.596 | 1.595 | 1.596 | extracted blocks |
@@ -90,6 +134,17 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | smallest space beside wide metal less the space that its rule requires, every drawn block | >= 0 um | 0.06 | no corner (one layout) | 0.06 | 0.06 | 0.06 | drawn blocks (GDS) |
 | codes between the kept code and the nearest, offset 0.3 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted blocks |
 | codes between the kept code and the nearest, offset 0.7 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted blocks |
+| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 0.8 V meets out at 2.4 V through 100 Ohm; the later of the two | <= 250 ns | 67.01 | ff | 65.76 | 63.5 | 67.01 | extracted blocks |
+| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 2.4 V meets out at 0.8 V through 100 Ohm; the later of the two | <= 250 ns | 80.49 | ss | 79.85 | 79.85 | 80.49 | extracted blocks |
+| closed-loop DC gain from the settled outputs with the column at 2.0 and 1.2 V, both taken against vcm at the pin, as the converter's full scale sees it | >= 1.99 and <= 2.01  | 1.999 | ff | 1.999 | 1.999 | 1.999 | extracted blocks |
+| rising slew rate, 0.8 to 2.4 V at the output into 2 pF, average slope from 20 % to 80 % of the step | >= 10 V/us | 20.32 | ss | 22.45 | 20.32 | 24.76 | extracted blocks |
+| falling slew rate, 2.4 to 0.8 V at the output into 2 pF, average slope from 80 % to 20 % of the step | >= 10 V/us | 12.98 | ss | 14.3 | 12.98 | 15.91 | extracted blocks |
+| avdd rejection at 100 kHz in the gain-of-two loop, referred to the input | >= 40 dB | 47.31 | ss | 47.6 | 47.31 | 47.73 | extracted blocks |
+| common-mode rejection at 100 kHz, open loop, from the voltages at both op-amp inputs | >= 60 dB | 92.62 | ff | 94.54 | 92.62 | 96.5 | extracted blocks |
+| input offset at -20 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | 0.2121 | tt sample 6 | -0.1718 to 0.2121 | -0.1718 | 0.2121 | extracted blocks |
+| input offset at 85 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | 0.3562 | tt sample 3 | -0.1934 to 0.3562 | -0.1934 | 0.3562 | extracted blocks |
+| offset at 27 C read again after both temperatures and a reset, less the first reading; the search and the temperatures saw one set of draws | >= -0.01 and <= 0.01 mV | 2.064e-07 | tt sample 4 | -6.456e-8 to 2.064e-7 | -6.456e-08 | 2.064e-07 | extracted blocks |
+| fall of the bias diode's gate voltage from -20 to 85 C at 10 uA, which shows that both readings ran at their temperature | >= 30 mV | 67.42 | tt sample 4 | 67.42 to 67.49 | 67.42 | 67.49 | extracted blocks |
 | unity-gain frequency of the fitted model's open loop into 2 pF and the feedback network | >= 16 MHz | 20.69 | ss | 21.21 | 20.69 | 21.31 | model, fitted from the extracted blocks |
 | largest change of the output from the first period of the THD record to the second, a tenth of a -60 dBc harmonic | <= 0.08 mV | 0.01347 | ss | 0.01345 | 0.01344 | 0.01347 | extracted blocks |
 
@@ -97,6 +152,56 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 The noise row is referred to the column source, so it holds the 10 kOhm source
 and the feedback divider as well as the op-amp. ngspice's .noise gives the
 noise of the op-amp in its normal mode, with the switches static.
+
+## ADC driver
+
+The SAR converter's sampling capacitor, the specification's 2 pF, meets out
+through 100 Ohm at the start of each acquisition while it still holds the
+far end of the range: 0.8 V when the output sits at 2.4 V, and the reverse.
+The output and the capacitor are within 0.78 mV (half an LSB of 1.6 V in 10
+bits) of their final value 65.76 ns (rising) and 79.85 ns
+(falling) after the kick at tt, against a 1 MS/s converter's 250 ns
+acquisition (kick bench, extracted blocks):
+
+![settling after the sampling kick](datasheet_kick.png)
+
+Figures at each corner (kick, slew and rejection benches, extracted blocks;
+the slew rate is the average slope from 20 to 80 % of a 1.6 V step into
+2 pF; PSRR is the avdd rejection in the gain-of-two loop referred to the
+input, CMRR the open-loop rejection from the voltages at both op-amp
+inputs, both without mismatch):
+
+| corner | settling after the kick, rising (ns) | falling (ns) | slew rate, rising (V/us) | falling (V/us) | PSRR at 100 kHz (dB) | at 10 Hz (dB) | CMRR at 100 kHz (dB) | at 10 Hz (dB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 65.76 | 79.85 | 22.45 | 14.3 | 47.6 | 85.58 | 94.54 | 97.15 |
+| ss | 63.5 | 80.49 | 20.32 | 12.98 | 47.31 | 83.25 | 96.5 | 100.8 |
+| ff | 67.01 | 80.26 | 24.76 | 15.91 | 47.73 | 87.53 | 92.62 | 94.43 |
+
+
+Supply and common-mode rejection against frequency at tt (rejection bench,
+extracted blocks):
+
+![PSRR and CMRR](datasheet_rejection.png)
+
+The trimmed offset over temperature, at tt over 10 mismatch seeds: each
+sample is trimmed once at 27 C by a search by .op with the code on sources,
+on the op-amp fixture, then read at -20 and 85 C on the same netlist, and at
+27 C again at the end to show that the mismatch draws were kept (drift
+bench, extracted blocks):
+
+| seed | code | -20 C (mV) | 27 C (mV) | 85 C (mV) |
+| --- | --- | --- | --- | --- |
+| 1 | 31 | 0.08166 | 0.07924 | 0.06634 |
+| 2 | 31 | -0.0105 | 0.008374 | 0.01779 |
+| 3 | 35 | 0.126 | 0.2119 | 0.3562 |
+| 4 | 31 | -0.1718 | -0.1831 | -0.1934 |
+| 5 | 33 | -0.1045 | -0.0705 | -0.01282 |
+| 6 | 30 | 0.2121 | 0.2039 | 0.1753 |
+| 7 | 29 | 0.007065 | -0.06224 | -0.1732 |
+| 8 | 31 | 0.007882 | 0.00342 | -0.0069 |
+| 9 | 30 | 0.1127 | 0.08311 | 0.03028 |
+| 10 | 32 | -0.05896 | -0.05138 | -0.03538 |
+
 
 ## Curves
 
@@ -174,12 +279,12 @@ mismatch seeds for the divider):
 | feedback_network | 1 | 1764 | error of the tap's share of out minus vcm against one half, out at 2.4 V and vcm at 1.6 V | >= -0.2 and <= 0.2 % | -0.08116 | PASS |
 | input_switch | 4 | 166 | largest on-resistance over a signal of 1.2 to 2.0 V, on at avdd and onb at vss | <= 1000 Ohm | 536.7 | PASS |
 | sampling_latch | 1 | 5221 | offset with kickback at the operating point, out near vcm, on the extracted latch | >= -0.5 and <= 0.5 mV | 0.128 | PASS |
-| level_up | 12 | 352 | slowest edge of either level_up output, 50 % to 50 %, from the kit buffer's output | <= 10 ns | 3.251 | PASS |
+| level_up | 13 | 352 | slowest edge of either level_up output, 50 % to 50 %, from the kit buffer's output | <= 10 ns | 3.251 | PASS |
 | level_down | 1 | 44 | slower edge of level_down, 50 % of avdd at its input to 50 % of dvdd at its output | <= 10 ns | 0.7879 | PASS |
 
 
 The drawn analog area of the macro, each block counted once per instance,
-is 51799 um2, without the calibration logic.
+is 52151 um2, without the calibration logic.
 
 ![drawn core](ota_core.png)
 
