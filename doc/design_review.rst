@@ -456,7 +456,8 @@ power-down mode and the ADC-driver rows.
        bench); the whole-macro power-down run with the logic as transistors
        was timed before it entered CI, at 4 to 5 minutes a corner with
        three corners side by side.
-     - CI time, recorded: the CI run of commit bd7aaba took 1,878 s on
-       eight cores, past the 30 minutes; see Design failures, CI time with
+     - CI time, recorded: the CI runs of commits bd7aaba and 38fbed7 took
+       1,878 and 2,056 s on eight cores, past the 30 minutes; see Design
+       failures, CI time with
        the power-down and ADC-driver rows. The miss stands in
        signoff/pending.

@@ -505,5 +505,7 @@ CI time with the power-down and ADC-driver rows
   took 346 to 441 s under load. The CI run of commit bd7aaba took 1,878 s,
   still past the aim: the spec check took 1,434 s and the faults check
   329 s, set now by the rounding and bias-diode faults, which run through
-  the fitted model (about 5 minutes each). The miss stands in
-  signoff/pending.
+  the fitted model (about 5 minutes each). The CI run of commit 38fbed7,
+  which changed only documents, took 2,056 s, with the spec check at
+  1,549 s, so the time varies by some 10 % from run to run here. The miss
+  stands in signoff/pending.

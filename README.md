@@ -125,8 +125,9 @@ cells 0.82 uA there, while the analog blocks and the bias mirror draw a few
 nA. Three attempts (the clock tree, the port buffers, the hold margin) are
 recorded in `doc/records` and in the design failures; the row stands in
 `signoff/pending`, and meeting it needs the logic's supply cut in
-power-down with the code kept in the avdd domain. CI took 1,878 s, past its
-30 minutes, which also stands in `signoff/pending`.
+power-down with the code kept in the avdd domain. CI took 1,878 s, and
+2,056 s in the run of commit 38fbed7, which changed only documents: past
+its 30 minutes, which also stands in `signoff/pending`.
 
 The long runs outside CI (`doc/long_runs.rst`)
 add the calibration through the fitted model at every offset in +/-15 mV at
