@@ -458,6 +458,5 @@ power-down mode and the ADC-driver rows.
        three corners side by side.
      - CI time, recorded: the CI runs of commits bd7aaba and 38fbed7 took
        1,878 and 2,056 s on eight cores, past the 30 minutes; see Design
-       failures, CI time with
-       the power-down and ADC-driver rows. The miss stands in
-       signoff/pending.
+       failures, CI time with the power-down and ADC-driver rows. The miss
+       stands in signoff/pending.
