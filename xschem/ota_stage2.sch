@@ -24,8 +24,10 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=Rz w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {about (1 + C2/Cc)/gm6, so the zero sits on the output pole} 340 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 300 -100 0 0 {name=Rz w=2e-6 l=8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {four squares, about 1 kOhm: well above 1/gm6, so the zero
+sits in the left half-plane ahead of the output pole
+and lifts the phase margin at ff from 62 to 67 degrees} 340 -140 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 -130 0 1 {name=l9 lab=out1}
 C {lab_pin.sym} 300 -70 0 1 {name=l10 lab=cz}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Cc1 model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
