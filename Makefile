@@ -1,4 +1,5 @@
 CONFIG := signoff/sibling_ota.toml
+POWERDOWN_CONFIG := signoff/sibling_ota_powerdown.toml
 CORNERS := tt ss ff
 CORNER ?= tt
 SEEDS ?= 10
@@ -75,7 +76,7 @@ check-pd:
 
 # PD=1 runs the wake bench: calibration, power-down after done, then the wake
 sim: check-corner check-pd all layout
-	tclsh scripts/sim.tcl $(CONFIG) $(CORNER) build/sim $(if $(filter 1,$(PD)),-pd) $(AT)
+	tclsh scripts/sim.tcl $(if $(filter 1,$(PD)),$(POWERDOWN_CONFIG) $(CORNER) build/sim -pd,$(CONFIG) $(CORNER) build/sim) $(AT)
 
 check-seeds:
 	@case "$(SEEDS)" in ''|*[!0-9]*|0) \

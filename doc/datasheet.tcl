@@ -1,7 +1,8 @@
 #!/usr/bin/env tclsh
 # usage: datasheet.tcl RUN OUT
 # writes OUT/datasheet.md and its plots from the signoff run in RUN
-# (build/signoff/sibling_ota) and the records in doc/records; gnuplot draws
+# (build/signoff/sibling_ota), the power-down run beside it and the records
+# in doc/records; gnuplot draws
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tools measure.tcl]
@@ -12,6 +13,7 @@ if {[llength $argv] != 2} {
 }
 lassign $argv run out
 set spec [file join $run spec]
+set powerdown_spec [file join [file dirname $run] sibling_ota_powerdown spec]
 file mkdir $out [file join $root build datasheet]
 set work [file join $root build datasheet]
 
@@ -137,7 +139,9 @@ proc rows {path} {
         } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
             set value [string trim $value]
             if {$table eq "" && $key eq "include"} {
-                lappend rows {*}[rows [string trim $value \"]]
+                foreach path [regexp -all -inline {[^\s",\[\]]+} $value] {
+                    lappend rows {*}[rows $path]
+                }
             }
             if {[string index $value 0] eq "\""} {
                 set value [string range $value 1 end-1]
@@ -176,22 +180,23 @@ set stamp [file join [file dirname $run] commit.txt]
 if {[file readable $stamp]} {
     set commit [string trim [slurp $stamp]]
 }
-set config signoff/sibling_ota.toml
-set limits [rows $config]
+set limits [concat [rows signoff/sibling_ota.toml] [rows signoff/sibling_ota_powerdown.toml]]
 
-# results, from the run's values
+# results, from the two runs' values
 set values {}
-set lines [split [string trim [slurp [file join $spec values.csv]]] \n]
-if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-    fail "values.csv: unexpected header [lindex $lines 0]"
-}
-foreach line [lrange $lines 1 end] {
-    set fields [csv_fields $line]
-    if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
-        fail "values.csv: unparsed line $line"
+foreach folder [list $spec $powerdown_spec] {
+    set lines [split [string trim [slurp [file join $folder values.csv]]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        fail "[file join $folder values.csv]: unexpected header [lindex $lines 0]"
     }
-    lassign $fields row where value
-    dict lappend values $row [list $where $value]
+    foreach line [lrange $lines 1 end] {
+        set fields [csv_fields $line]
+        if {[llength $fields] != 5 || ![string is double -strict [lindex $fields 2]]} {
+            fail "[file join $folder values.csv]: unparsed line $line"
+        }
+        lassign $fields row where value
+        dict lappend values $row [list $where $value]
+    }
 }
 
 set table "| row | limit | worst | at | typical (tt) | least | greatest | netlist |\n"
@@ -465,7 +470,7 @@ foreach folder $drift_runs {
 }
 
 # power-down and wake at tt, from the wake bench
-set wake [file join $spec wake tt]
+set wake [file join $powerdown_spec wake tt]
 set record [measure::read_wrdata [file join $wake wake.txt] {pd pd_on done out vcm nbias}]
 set data ""
 set last -1

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: sim.tcl CONFIG CORNER OUT ?-pd? [signoff sim options]
+# (with -pd, CONFIG is the power-down configuration, which holds the wake bench)
 # runs the macro bench, or with -pd the wake bench, shows the calibration's
 # decisions, the power-down and the sine's progress from the simulation log
 # as they come, then the run's figures

@@ -39,7 +39,10 @@ switches, the sampling latch and both level shifters) simulated from its drawn
 layout, extracted with capacitance only, and the kit's buffers from the kit's
 own layout. Each run's `cells.spice` holds the extracted blocks. Each drawn
 block also has a configuration of its own, `signoff/BLOCK.toml`, with its DRC,
-LVS, extraction and one row on that block alone.
+LVS, extraction and one row on that block alone. The power-down and wake
+rows, the project's own, have a configuration of their own on the same
+extracted blocks, `signoff/sibling_ota_powerdown.toml`, so that CI starts
+their whole-macro runs beside the specification's rather than after them.
 
 The figures below come from the CI run of commit bd7aaba on 2026-12-26
 (`.ci/run` on a clean clone with a copy of the shared documents beside it,
