@@ -213,19 +213,30 @@ proc draw_ota_stage1 {} {
     set gy(inp) [list 2.0 [expr {2.0 + $gap}]]
     set gy(inn) [list [expr {2.0 + 2 * $gap}] [expr {2.0 + 3 * $gap}]]
 
-    # nmos row: tail, dummy, pair, dummy
+    # nmos row: dummy, pair, dummy, then the tail as two rows of unit
+    # fingers east of it, the lower with its pads down and the upper with
+    # its pads up, so that their sources meet in the middle
     set wp [expr {[dict get $m1 w] / $ng}]
     set lp [dict get $m1 l]
     set y0 [expr {[lindex $gy(inn) 1] + 1.0}]
-    set tail [stages::row sg13_hv_nmos tail [expr {$ring + $clear}] $y0 \
-        [expr {[dict get $m5 w] / [dict get $m5 ng]}] [dict get $m5 l] [dict get $m5 ng] bottom]
-    set left [stages::row sg13_hv_nmos dummy_left [expr {[lindex [dict get $tail diff] 2] + 1.5}] $y0 $wp $lp 1 bottom]
+    set left [stages::row sg13_hv_nmos dummy_left [expr {$ring + $clear}] $y0 $wp $lp 1 bottom]
     set pair [stages::row sg13_hv_nmos pair [expr {[lindex [dict get $left diff] 2] + 0.8}] $y0 $wp $lp [expr {2 * $ng}] bottom]
     set right [stages::row sg13_hv_nmos dummy_right [expr {[lindex [dict get $pair diff] 2] + 0.8}] $y0 $wp $lp 1 bottom]
 
+    set ng5 [dict get $m5 ng]
+    if {$ng5 % 2} { error "ota_stage1: the tail is drawn as two equal rows" }
+    set nt [expr {$ng5 / 2}]
+    set wt [expr {[dict get $m5 w] / $ng5}]
+    set tx [expr {[lindex [dict get $right diff] 2] + 2.0}]
+    set low [stages::row sg13_hv_nmos tail_low $tx $y0 $wt [dict get $m5 l] $nt bottom]
+    set high [stages::row sg13_hv_nmos tail_high $tx [expr {$y0 + $wt + 1.0}] $wt [dict get $m5 l] $nt top]
+    lassign [stages::gate_metal $low [stages::fingers $nt] 0.6] ly1 ly2
+    lassign [stages::gate_metal $high [stages::fingers $nt] 0.6] hy1 hy2
+    set tstrips [dict get $low strips]
+
     # substrate ring and vss rail
-    set top [expr {max([lindex [dict get $tail diff] 3], [lindex [dict get $pair diff] 3]) + $clear}]
-    set width [expr {[lindex [dict get $right diff] 2] + $clear + $ring}]
+    set top [expr {max($hy2, [lindex [dict get $pair diff] 3]) + $clear}]
+    set width [expr {[lindex $tstrips end] + 4.0 + $clear + $ring}]
     lassign [stages::ring hvpsd hvpsc 0 0.75 $width [expr {$top + $ring}]] - - - ny2
     set vss [list metal2 0 0 $width 1.5]
     stages::rect {*}$vss
@@ -257,29 +268,51 @@ proc draw_ota_stage1 {} {
     set xr [expr {([lindex [dict get $right diff] 0] + [lindex [dict get $right diff] 2]) / 2.0}]
     set sx1 [expr {[lindex $strips 0] - 0.3}]
     set sx2 [expr {[lindex $strips end] + 0.3}]
-    stages::rect metal2 [expr {[lindex [dict get $tail strips] 1] - 0.3}] [lindex $band(tail) 0] $sx2 [lindex $band(tail) 1]
+    set lower [list $py1 [expr {$py1 + 1.8}]]
+    stages::rect metal2 $sx1 [lindex $band(tail) 0] $sx2 [lindex $band(tail) 1]
+    stages::rect metal2 $sx1 [lindex $lower 0] [expr {[lindex $tstrips end-1] + 0.3}] [lindex $lower 1]
     stages::rect metal2 [expr {$xl - $pin / 2}] [lindex $band(x) 0] $sx2 [lindex $band(x) 1]
     stages::rect metal2 $sx1 [lindex $band(out1) 0] [expr {$xr + $pin / 2}] [lindex $band(out1) 1]
 
-    # tail: drains on the tail strap, sources up to the ring
-    set tstrips [dict get $tail strips]
+    # tail: drains (even strips) on the lower part of the tail strap and on
+    # a strap of their own above, joined west of the rows; sources on one strap across
+    # the middle, down to the rail east of the rows
+    lassign [dict get $low diff] - ty1 - ty2
+    lassign [dict get $high diff] - uy1 - uy2
+    set upper [list [expr {$uy2 - 1.6}] [expr {$uy2 - 0.2}]]
+    set middle [list [expr {$ty2 - 1.6}] [expr {$uy1 + 1.6}]]
     for {set k 0} {$k < [llength $tstrips]} {incr k} {
+        set sx [lindex $tstrips $k]
         if {$k % 2} {
-            stages::strip_via [lindex $tstrips $k] {*}$band(tail)
+            stages::strip_via $sx [lindex $middle 0] $ty2
+            stages::strip_via $sx $uy1 [lindex $middle 1]
         } else {
-            stages::strip_extend $tail $k $ny2
+            stages::strip_via $sx {*}$lower
+            stages::strip_via $sx {*}$upper
         }
     }
-    lassign [stages::gate_metal $tail [stages::fingers [dict get $m5 ng]] [expr {$pin + 0.4}]] by1
-    set nx [lindex [dict get $tail diff] 0]
-    set nbias [list metal2 $nx $by1 [expr {$nx + $pin}] [expr {$by1 + $pin}]]
-    stages::rect via1 [expr {$nx + 0.3}] [expr {$by1 + 0.3}] [expr {$nx + $pin - 0.3}] [expr {$by1 + $pin - 0.3}]
+    set jx [expr {$tx - 1.2}]
+    stages::rect metal2 $jx [lindex $upper 0] [expr {[lindex $tstrips end-1] + 0.3}] [lindex $upper 1]
+    stages::rect metal2 $jx [lindex $lower 0] [expr {$jx + 0.6}] [lindex $upper 1]
+    set ex [expr {[lindex $tstrips end] + 0.6}]
+    stages::rect metal2 [expr {[lindex $tstrips 1] - 0.3}] [lindex $middle 0] [expr {$ex + 0.6}] [lindex $middle 1]
+    stages::rect metal2 $ex 0 [expr {$ex + 0.6}] [lindex $middle 1]
+
+    # tail gates: both bars carried east under the last strip to a metal1
+    # riser, with the nbias pad at its foot
+    set gx [expr {$ex + 1.1}]
+    stages::rect metal1 [lindex [dict get $low gates] end] $ly1 [expr {$gx + 0.4}] $ly2
+    stages::rect metal1 [lindex [dict get $high gates] end] $hy1 [expr {$gx + 0.4}] $hy2
+    stages::rect metal1 $gx $ly1 [expr {$gx + 0.4}] $hy2
+    set nbias [list metal2 $gx [expr {$ly2 - $pin}] [expr {$gx + $pin}] $ly2]
+    stages::rect metal1 $gx [expr {$ly2 - $pin}] [expr {$gx + $pin}] $ly2
+    stages::rect via1 [expr {$gx + 0.3}] [expr {$ly2 - $pin + 0.3}] [expr {$gx + $pin - 0.3}] [expr {$ly2 - 0.3}]
 
     stages::dummy $left $ny2
     stages::dummy $right $ny2
 
-    # gate stubs down to the straps; both straps span the row, and their
-    # pins sit under the dummies, inp left and inn right
+    # gate stubs down to the straps; both straps span the row and run on
+    # to the west edge, where their pins are
     set gates [dict get $pair gates]
     foreach net {inp inn} {
         lassign $gy($net) g1 g2
@@ -290,12 +323,11 @@ proc draw_ota_stage1 {} {
         }
         stages::rect metal2 [expr {[lindex $gates 0] - 0.6}] $g1 [expr {[lindex $gates end] + 0.6}] $g2
     }
-    lassign $gy(inp) g1 g2
-    set inp [list metal2 [expr {$xl - $pin / 2}] $g1 [expr {$xl + $pin / 2}] [expr {$g1 + $pin}]]
-    stages::rect metal2 [lindex $inp 1] $g1 [lindex $gates 0] $g2
-    lassign $gy(inn) g1 g2
-    set inn [list metal2 [expr {$xr - $pin / 2}] [expr {$g2 - $pin}] [expr {$xr + $pin / 2}] $g2]
-    stages::rect metal2 [lindex $gates end] $g1 [lindex $inn 3] $g2
+    foreach net {inp inn} {
+        lassign $gy($net) g1 g2
+        stages::rect metal2 0 $g1 [lindex $gates 0] $g2
+        set $net [list metal2 0 $g1 1.0 $g2]
+    }
 
     # pmos mirror above in its own nwell, centred on the pair
     set nm [expr {2 * [dict get $m3 ng]}]
@@ -360,6 +392,7 @@ proc draw_ota_stage2 {} {
     set devices [netlist::devices [file join $stages::netlists ota_stage2.spice]]
     set m6 [netlist::find $devices XM6]
     set m7 [netlist::find $devices XM7]
+    set m8 [netlist::find $devices XM8]
     set rz [netlist::find $devices XRz]
     set units {}
     foreach device $devices {
@@ -371,15 +404,119 @@ proc draw_ota_stage2 {} {
         error "ota_stage2: the layout draws Cc as four equal units"
     }
     lassign [lindex $units 0] cw cl
-    set ng [dict get $m6 ng]
-    set l [dict get $m6 l]
-    if {[dict get $m7 ng] != $ng || [dict get $m7 l] != $l} {
-        error "ota_stage2: M6 and M7 share one finger pitch and count"
+    set ng6 [dict get $m6 ng]
+    set ng7 [dict get $m7 ng]
+    set rows7 4
+    if {$ng7 % $rows7} {
+        error "ota_stage2: M7 is drawn as $rows7 equal rows"
+    }
+    set nf7 [expr {$ng7 / $rows7}]
+    if {$nf7 % 2} {
+        error "ota_stage2: each M7 row ends in sources, so it has an even finger count"
+    }
+    if {[dict get $m8 ng] != 1} {
+        error "ota_stage2: XM8 is drawn as one finger"
     }
     stages::start ota_stage2
 
-    # left to right: rz on the out1 side, cz stack, 2 by 2 cc, out stack, rows
-    box values 0.6 12.0 0.6 12.0
+    # column, bottom to top: m7 in its substrate ring, cc with rz and the cz
+    # stack on its west, m6 and m8 in their well under the avdd rail; out1
+    # rises on the west edge and out on the east edge, nbias stays at the foot
+    set w6 [expr {[dict get $m6 w] / $ng6}]
+    set w7 [expr {[dict get $m7 w] / $ng7}]
+    set l6 [dict get $m6 l]
+    set l7 [dict get $m7 l]
+    set riser [list 2.15 [expr {2.15 + $pin}]]
+
+    # m6 first, to fix the east end that m7 lines up with
+    set p8 [stages::row sg13_hv_pmos m8 [expr {[lindex $riser 1] + 0.8}] 0 [dict get $m8 w] [dict get $m8 l] 1 bottom]
+    set p6 [stages::row sg13_hv_pmos m6 [expr {[lindex [dict get $p8 diff] 2] + 0.8}] 0 $w6 $l6 $ng6 bottom]
+    set east [lindex [dict get $p6 strips] end]
+    set ox [expr {$east + 0.6}]
+    set right [expr {$ox + 1.0 + $clear + $ring}]
+
+    # m7: four rows of unit fingers, pads outward in pairs (down, up, down,
+    # up), so that the drains of each pair face each other across a gap
+    # and the gate bars sit on the sources' side
+    set r [stages::row sg13_hv_nmos m7_probe 0 0 $w7 $l7 $nf7 bottom]
+    set shift [expr {$east - [lindex [dict get $r strips] end]}]
+    set x7 [expr {[lindex [dict get $r diff] 0] + $shift}]
+    set reach [expr {[lindex [dict get $r diff] 1] - [lindex [dict get $r pads] 0]}]
+    set s0 [expr {[lindex [dict get $r strips] 0] + $shift}]
+    select cell m7_probe
+    delete
+    select clear
+    set left7 [expr {$s0 - 3.7 - $clear - $ring}]
+    set base [expr {0.75 + $ring + $clear + $reach + 0.6}]
+    set rows {}
+    set y $base
+    foreach k {1 2 3 4} pads {bottom top bottom top} {
+        set row [stages::row sg13_hv_nmos m7_$k $x7 $y $w7 $l7 $nf7 $pads]
+        lappend rows $row
+        set y [expr {$y + $w7 + ($k % 2 ? 2.0 : 2 * $reach + 0.8)}]
+    }
+    set bars {}
+    foreach row $rows {
+        lappend bars [stages::gate_metal $row [stages::fingers $nf7] 0.6]
+    }
+    set strips [dict get [lindex $rows 0] strips]
+    lassign [lindex $bars 3] - top_bar
+    set top7 [expr {$top_bar + $clear + $ring}]
+    lassign [stages::ring hvpsd hvpsc $left7 0.75 $right $top7] - iy1
+    stages::rail_vias $left7 $right 1.0
+
+    # m7 drains: strips carried across each gap, one out strap in the gap
+    set bands {}
+    foreach {a b} {0 1 2 3} {
+        lassign [dict get [lindex $rows $a] diff] - - - ay2
+        lassign [dict get [lindex $rows $b] diff] - by1
+        set mid [expr {($ay2 + $by1) / 2.0}]
+        for {set k 1} {$k < [llength $strips]} {incr k 2} {
+            set sx [lindex $strips $k]
+            stages::rect metal1 [expr {$sx - 0.13}] [expr {$ay2 - 0.5}] [expr {$sx + 0.13}] [expr {$by1 + 0.5}]
+            stages::strip_via $sx [expr {$mid - 0.45}] [expr {$mid + 0.45}]
+        }
+        stages::rect metal2 [expr {[lindex $strips 1] - 0.3}] [expr {$mid - 0.3}] [expr {$ox + 1.0}] [expr {$mid + 0.3}]
+        lappend bands [expr {$mid - 0.3}]
+    }
+
+    # m7 sources: straps on the outer halves, the middle two as one, and a
+    # vss riser west of the rows
+    lassign [lmap row $rows {dict get $row diff}] d1 d2 d3 d4
+    set spans [list \
+        [list [expr {[lindex $d1 1] + 0.2}] [expr {[lindex $d1 1] + 2.0}]] \
+        [list [expr {[lindex $d2 3] - 2.0}] [expr {[lindex $d3 1] + 2.0}]] \
+        [list [expr {[lindex $d4 3] - 2.0}] [expr {[lindex $d4 3] - 0.2}]]]
+    set vx [expr {$s0 - 1.1}]
+    foreach span $spans {
+        stages::rect metal2 $vx [lindex $span 0] [expr {[lindex $strips end] + 0.15}] [lindex $span 1]
+    }
+    stages::rect metal2 $vx 0 [expr {$vx + 0.6}] [lindex $spans end 1]
+    foreach row $rows span [list [lindex $spans 0] [lindex $spans 1] [lindex $spans 1] [lindex $spans 2]] {
+        lassign [dict get $row diff] - ry1 - ry2
+        for {set k 0} {$k < [llength $strips]} {incr k 2} {
+            stages::strip_via [lindex $strips $k] [expr {max([lindex $span 0], $ry1)}] [expr {min([lindex $span 1], $ry2)}]
+        }
+    }
+
+    # m7 gates: the middle bars joined, every bar carried west under the
+    # first strip to a metal1 riser, with the nbias pad at its foot
+    set nx [expr {$s0 - 2.2}]
+    stages::rect metal1 [expr {[lindex [dict get [lindex $rows 0] gates] 0] - 0.48}] [lindex $bars 1 0] \
+        [expr {[lindex [dict get [lindex $rows 0] gates] end] + 0.48}] [lindex $bars 2 1]
+    foreach bar $bars {
+        stages::rect metal1 $nx [lindex $bar 0] [lindex [dict get [lindex $rows 0] gates] 0] [lindex $bar 1]
+    }
+    stages::rect metal1 $nx [lindex $bars 0 0] [expr {$nx + 0.4}] [lindex $bars 3 1]
+    set ny1 [lindex $bars 0 0]
+    set ny2 [expr {$ny1 + $pin + 0.5}]
+    stages::rect metal1 [expr {$nx - $pin + 0.4}] $ny1 [expr {$nx + 0.4}] $ny2
+    stages::rect via1 [expr {$nx - $pin + 0.7}] [expr {$ny1 + 0.3}] [expr {$nx + 0.1}] [expr {$ny2 - 0.3}]
+    set nbias [list metal2 [expr {$nx - $pin + 0.4}] $ny1 [expr {$nx + 0.4}] $ny2]
+
+    # cc above m7, rz and the cz stack west of it
+    set ccy [expr {$top7 + 1.5}]
+    box values 4.7 [expr {$ccy + 8.0}] 4.7 [expr {$ccy + 8.0}]
     magic::gencell sg13g2::rppd rz w [dict get $rz w] l [dict get $rz l] bar 0
     select cell rz
     set rbox [box values]
@@ -390,12 +527,15 @@ proc draw_ota_stage2 {} {
 
     set czx [expr {[lindex $rbox 2] + 1.0}]
     set ccx [expr {$czx + 2.0 + 1.5}]
-    box values $ccx 2.5 $ccx 2.5
+    box values $ccx $ccy $ccx $ccy
     magic::gencell sg13g2::cap_cmim cc w $cw l $cl nx 2 ny 2
-    set cbox [stages::move_to cc metal5 $ccx 2.5]
+    set cbox [stages::move_to cc metal5 $ccx $ccy]
     set plate [stages::extent $cbox metal5]
     set mim [stages::extent $cbox mimcap]
     lassign $plate px1 py1 px2 py2
+    if {$px2 + 1.0 > $ox} {
+        error "ota_stage2: cc is wider than m6"
+    }
 
     # the generator joins each column's plates; one metal5 sheet joins the
     # bottom plates, and topmetal1 tabs like the kit's own join the columns
@@ -405,7 +545,7 @@ proc draw_ota_stage2 {} {
         stages::rect metal6 [expr {$mx - 2.0}] [expr {$yc - 1.0}] [expr {$mx + 2.0}] [expr {$yc + 1.0}]
     }
 
-    # cz, the top plate (first in the kit's LVS), out to rz's lower end
+    # cz, the top plate (first in the kit's LVS), to rz's lower end
     set lower [expr {$ty1 + 0.2}]
     set czy1 [expr {$lower - 1.0}]
     set czy2 [expr {$lower + 1.0}]
@@ -415,104 +555,64 @@ proc draw_ota_stage2 {} {
     stages::stack $czx $czy1 [expr {$czx + 2.0}] $czy2 2 6
     stages::rect metal2 $bx1 [expr {$lower - 0.3}] [expr {$czx + 2.0}] [expr {$lower + 0.3}]
 
-    # m7 below in the substrate ring: pads on top, sources down to the ring
-    set w7 [expr {[dict get $m7 w] / $ng}]
-    set w6 [expr {[dict get $m6 w] / $ng}]
-    set outx [expr {$px2 + 1.0}]
-    set ux [expr {$outx + 2.0 + 1.5}]
-    set side [expr {0.8 + $pin + $clear + $ring}]
-    set x0 [expr {$ux + $pin + 1.0 + $side}]
-    set n7 [stages::row sg13_hv_nmos m7 $x0 [expr {0.75 + $ring + $clear}] $w7 $l $ng top]
-    set strips [dict get $n7 strips]
-    set sx1 [expr {[lindex $strips 0] - 0.3}]
-    set sx2 [expr {[lindex $strips end] + 0.3}]
-    set ox1 [expr {[lindex $strips 0] - $side}]
-    set ox2 [expr {[lindex $strips end] + $side}]
-    lassign [stages::gate_metal $n7 [stages::fingers $ng] $pin] gy1 gy2
-    set top7 [expr {$gy2 + $clear + $ring}]
-    lassign [stages::ring hvpsd hvpsc $ox1 0.75 $ox2 $top7] - iy1
-    lassign [dict get $n7 diff] - dy1 - dy2
-    set band7 [list [expr {$dy1 + 0.3}] [expr {$dy2 - 0.3}]]
-    for {set k 0} {$k <= $ng} {incr k} {
-        if {$k % 2} {
-            stages::strip_via [lindex $strips $k] {*}$band7
-        } else {
-            stages::strip_extend $n7 $k $iy1
-        }
-    }
-    set nbias [list metal2 [expr {[lindex $strips end] + 0.8}] $gy1 [expr {[lindex $strips end] + 0.8 + $pin}] $gy2]
-    stages::rect metal1 [lindex [dict get $n7 gates] end] $gy1 [lindex $nbias 3] $gy2
-    stages::rect via1 [expr {[lindex $nbias 1] + 0.3}] [expr {$gy1 + 0.3}] [expr {[lindex $nbias 3] - 0.3}] [expr {$gy2 - 0.3}]
+    # rz's guard ring down to vss, west of m7's ring
+    set guard [lindex [stages::extent $rbox psubdiff] 0]
+    stages::rect metal1 $guard 0.75 [expr {$guard + 0.3}] [expr {$by1 + 0.4}]
+    stages::rect via1 $guard 0.9 [expr {$guard + 0.3}] 1.1
 
-    # m6 above in its nwell: pads below, sources up to the ring under the
-    # avdd rail; high enough for its ring and for the out1 channel over cc
-    set channel [expr {$py2 + 0.8}]
-    set p6 [stages::row sg13_hv_pmos m6 $x0 0 $w6 $l $ng bottom]
+    # m6 and m8 in one well above cc: m6's pads below, its sources up to the
+    # ring under the avdd rail
     set padtop [expr {[lindex [dict get $p6 pads] 1] - [lindex [dict get $p6 diff] 1]}]
-    set low [expr {$top7 + 1.5 + 0.65 + $ring + $clear + $pin - 0.025 - $padtop}]
-    set high [expr {$channel + 1.0 + 0.6 + 1.0 - $ring - $clear - $w6}]
-    set p6 [stages::measure $p6 $x0 [expr {max($low, $high)}]]
+    set bottom6 [expr {$py2 + 1.0 + 0.65}]
+    set ey [expr {$bottom6 + $ring + $clear + $pin - 0.025 - $padtop}]
+    set p6 [stages::measure $p6 [lindex [dict get $p6 diff] 0] $ey]
     lassign [dict get $p6 diff] - ey1 - ey2
-    lassign [stages::gate_metal $p6 [stages::fingers $ng] $pin] hy1 hy2
-    set bottom6 [expr {$hy1 - $clear - $ring}]
+    lassign [stages::gate_metal $p6 [stages::fingers $ng6] $pin] hy1 hy2
     set top6 [expr {$ey2 + $clear + $ring}]
-    stages::rect nwell [expr {$ox1 - 0.65}] [expr {$bottom6 - 0.65}] [expr {$ox2 + 0.65}] [expr {$top6 + 0.65}]
-    lassign [stages::ring hvnsd hvnsc $ox1 $bottom6 $ox2 $top6] - - - jy2
-    set band6 [list [expr {$ey1 + 0.3}] [expr {$ey2 - 0.3}]]
-    for {set k 0} {$k <= $ng} {incr k} {
+    set left6 0.65
+    stages::rect nwell [expr {$left6 - 0.65}] [expr {$bottom6 - 0.65}] [expr {$right + 0.65}] [expr {$top6 + 0.65}]
+    lassign [stages::ring hvnsd hvnsc $left6 $bottom6 $right $top6] - - - jy2
+    set strips6 [dict get $p6 strips]
+    set band6 [list [expr {$ey2 - 2.5}] [expr {$ey2 - 0.3}]]
+    for {set k 0} {$k < [llength $strips6]} {incr k} {
         if {$k % 2} {
-            stages::strip_via [lindex $strips $k] {*}$band6
+            stages::strip_via [lindex $strips6 $k] {*}$band6
         } else {
             stages::strip_extend $p6 $k $jy2
         }
     }
+    stages::rect metal2 [expr {[lindex $strips6 1] - 0.3}] [lindex $band6 0] [expr {$ox + 1.0}] [lindex $band6 1]
 
-    # out: a band over each row's drains, joined by straps across the
-    # rings; no metal2 wider than 30 um, past which the kit asks for slits
-    stages::rect metal2 $sx1 [lindex $band7 0] $sx2 [lindex $band7 1]
-    stages::rect metal2 $sx1 [lindex $band6 0] $sx2 [lindex $band6 1]
-    set count [expr {int(ceil(($sx2 - $sx1) / 10.0))}]
-    set step [expr {($sx2 - $sx1 - 6.0) / ($count - 1)}]
-    for {set i 0} {$i < $count} {incr i} {
-        set a [expr {$sx1 + $i * $step}]
-        stages::rect metal2 $a [lindex $band7 1] [expr {$a + 6.0}] [lindex $band6 0]
-    }
-    set out [list metal2 [expr {$sx2 - $pin}] [expr {$top7 + 0.2}] $sx2 [expr {$top7 + 0.2 + $pin}]]
+    # out: one riser east of the rows from m7's lowest strap to m6's, with
+    # cc's bottom plate on a metal5 tab and stack halfway up
+    stages::rect metal2 $ox [lindex $bands 0] [expr {$ox + 1.0}] [lindex $band6 1]
+    set oy [expr {($py1 + $py2) / 2.0 - 1.0}]
+    stages::rect metal5 $px2 $oy [expr {$ox + 1.0}] [expr {$oy + 2.0}]
+    stages::stack $ox $oy [expr {$ox + 1.0}] [expr {$oy + 2.0}] 2 5
+    set out [list metal2 $ox $oy [expr {$ox + 1.0}] [expr {$oy + 2.0}]]
 
-    # out to the bottom plate: metal5 tab and stack right of cc
-    set oy1 [lindex $band7 0]
-    set oy2 [expr {$oy1 + 2.0}]
-    stages::rect metal5 $px2 $oy1 [expr {$outx + 2.0}] $oy2
-    stages::stack $outx $oy1 [expr {$outx + 2.0}] $oy2 2 5
-    stages::rect metal2 $outx $oy1 $sx1 $oy2
-
-    # out1: m6's gate bar, a riser, the channel over cc, down to rz
-    set o1 [expr {[lindex $strips 0] - 0.8}]
-    stages::rect metal1 [expr {$o1 - $pin}] $hy1 [lindex [dict get $p6 gates] 0] $hy2
-    stages::rect via1 [expr {$o1 - $pin + 0.3}] [expr {$hy1 + 0.3}] [expr {$o1 - 0.3}] [expr {$hy2 - 0.3}]
-    stages::rect metal2 $ux $hy1 $o1 $hy2
-    stages::rect metal2 $ux $hy1 [expr {$ux + $pin}] [expr {$channel + 1.0}]
-    stages::rect metal2 $bx1 $channel [expr {$ux + $pin}] [expr {$channel + 1.0}]
+    # out1: m6's gate bar carried west to a riser on the west edge, which
+    # also takes rz's upper end and m8's drain
+    lassign $riser ux1 ux2
+    stages::rect metal1 $ux1 $hy1 [lindex [dict get $p6 gates] 0] $hy2
+    stages::rect via1 [expr {$ux1 + 0.3}] [expr {$hy1 + 0.3}] [expr {$ux2 - 0.3}] [expr {$hy2 - 0.3}]
+    stages::rect metal2 $ux1 6.0 $ux2 $hy2
     set upper [expr {$ty2 - 0.2}]
-    stages::rect metal2 $bx1 [expr {$upper - 0.3}] [expr {$bx1 + $pin}] $channel
-    set out1 [list metal2 $bx1 [expr {$upper + 1.0}] [expr {$bx1 + $pin}] [expr {$upper + 1.0 + $pin}]]
+    stages::rect metal2 $ux1 [expr {$upper - 0.3}] $bx2 [expr {$upper + 0.3}]
+    set out1 [list metal2 $ux1 6.0 $ux2 [expr {6.0 + $pin}]]
 
-    # m8, the power-down pull-up of out1, in m6's well left of m6 and above
-    # the out1 gate strap: drain across the ring to the out1 riser, source up
-    # to the ring, gate down to the pdb pin
-    set m8 [netlist::find $devices XM8]
-    if {[dict get $m8 ng] != 1} {
-        error "ota_stage2: XM8 is drawn as one finger"
-    }
+    # m8, the power-down pull-up of out1, above the gate bar: drain to the
+    # riser, source up to the ring, gate down to the pdb pin
     set y8 [expr {$hy2 + 2.1}]
-    set p8 [stages::row sg13_hv_pmos m8 [expr {$ox1 + $ring + $clear}] $y8 [dict get $m8 w] [dict get $m8 l] 1 bottom]
+    set p8 [stages::measure $p8 [lindex [dict get $p8 diff] 0] $y8]
     lassign [dict get $p8 diff] - fy1 fx2 fy2
-    if {$fy2 > $channel + 0.7 || $fx2 + 0.8 > [lindex [dict get $p6 diff] 0]} {
+    if {$fx2 + 0.8 > [lindex [dict get $p6 diff] 0]} {
         error "ota_stage2: XM8 does not fit between the out1 riser and m6"
     }
     lassign [dict get $p8 strips] d8
     stages::strip_via $d8 $fy1 $fy2
-    stages::rect metal2 $ux [expr {$fy1 + 0.1}] [expr {$d8 + 0.3}] [expr {$fy2 - 0.1}]
+    stages::rect metal2 $ux1 [expr {$fy1 + 0.1}] [expr {$d8 + 0.3}] [expr {$fy2 - 0.1}]
+    stages::rect metal2 $ux1 $hy2 $ux2 [expr {$fy2 - 0.1}]
     stages::strip_extend $p8 1 $jy2
     lassign [stages::gate_metal $p8 {0} $pin] qy1
     set gx [lindex [dict get $p8 gates] 0]
@@ -520,33 +620,15 @@ proc draw_ota_stage2 {} {
     stages::rect metal1 [expr {$gx - $pin / 2}] $qy1 [expr {$gx + $pin / 2}] [expr {$qy1 + 1.0}]
     stages::rect via1 [expr {$gx - 0.45}] [expr {$qy1 + 0.2}] [expr {$gx + 0.45}] [expr {$qy1 + 0.8}]
 
-    # rz's guard ring down to vss
-    set guard [lindex [stages::extent $rbox psubdiff] 0]
-    stages::rect metal1 $guard 0.75 [expr {$guard + 0.3}] [expr {$by1 + 0.4}]
-    stages::rect via1 $guard 0.9 [expr {$guard + 0.3}] 1.1
-
-    set width [expr {$ox2 + 0.65}]
+    set width [expr {$right + 0.65}]
     set vss [list metal2 0 0 $width 1.5]
     set avdd [list metal2 0 [expr {$top6 - 1.0}] $width [expr {$top6 + 0.75}]]
     stages::rect {*}$vss
     stages::rect {*}$avdd
-    stages::rail_vias $ox1 $ox2 1.0
-    stages::rail_vias $ox1 $ox2 [expr {$top6 - $ring / 2.0}]
-
-    # keepout: cc on metal5 and topmetal1, its stacks on metal3 to metal5
-    set keepout {}
-    foreach layer {metal5 metal6} { lappend keepout [list $layer {*}$plate] }
-    foreach layer {metal3 metal4 metal5} {
-        lappend keepout [list $layer $czx $czy1 [expr {$czx + 2.0}] $czy2]
-    }
-    lappend keepout [list metal6 [expr {$czx - 0.5}] [expr {$czy1 - 0.5}] $tab [expr {$czy2 + 0.5}]]
-    foreach layer {metal3 metal4} {
-        lappend keepout [list $layer $outx $oy1 [expr {$outx + 2.0}] $oy2]
-    }
-    lappend keepout [list metal5 $px2 $oy1 [expr {$outx + 2.0}] $oy2]
+    stages::rail_vias $left6 $right [expr {$top6 - $ring / 2.0}]
 
     return [stages::finish ota_stage2 [dict create avdd [list $avdd] vss [list $vss] \
-        out1 [list $out1] out [list $out] nbias [list $nbias] pdb [list $pdb] keepout $keepout]]
+        out1 [list $out1] out [list $out] nbias [list $nbias] pdb [list $pdb]]]
 }
 
 # Magic writes rppd without EXTBlock (111/0), which the kit's DRC and LVS

@@ -432,16 +432,18 @@ proc draw_trim_dac {} {
     trim_dac::pin vss $x_min $tie_bottom $x_max [expr {$tie_bottom + 2}]
     trim_dac::paint_rect via1 [expr {$x_min + 0.4}] [expr {$tie_bottom + 0.4}] [expr {$x_max - 0.4}] [expr {$tie_bottom + 1.6}]
 
-    # pins
-    trim_dac::hwire m2 $spine_y0 [expr {$x_min + 0.15}] $spine
-    trim_dac::pin pbias $x_min [expr {$spine_y0 - 0.8}] [expr {$x_min + 1.6}] [expr {$spine_y0 + 0.8}]
-    set pcas_end [tcl::mathfunc::max {*}$pcas_taps]
-    trim_dac::hwire m2 $pcas_y [expr {$x_min + 0.15}] $pcas_end
-    trim_dac::pin pcas $x_min [expr {$pcas_y - 0.8}] [expr {$x_min + 1.6}] [expr {$pcas_y + 0.8}]
-    trim_dac::hwire m2 $out1_y [tcl::mathfunc::min {*}$out1_taps] [expr {$x_max - 0.15}]
+    # pins: x and out1 at the west edge, facing stage 1, and out1 again at
+    # the east edge; pbias and pcas are small pads on their own lines, from
+    # which the core drops to the south edge
+    trim_dac::pin pbias [expr {$spine - 0.25}] $spine_y0 [expr {$spine + 0.25}] [expr {$spine_y0 + 0.5}]
+    set pcas_start [expr {$x_left - 0.2}]
+    trim_dac::hwire m2 $pcas_y $pcas_start [tcl::mathfunc::max {*}$pcas_taps]
+    trim_dac::pin pcas [expr {$pcas_start - 0.2}] [expr {$pcas_y - 0.2}] [expr {$pcas_start + 0.2}] [expr {$pcas_y + 0.2}]
+    trim_dac::hwire m2 $out1_y [expr {$x_min + 0.15}] [expr {$x_max - 0.15}]
+    trim_dac::pin out1 $x_min [expr {$out1_y - 0.15}] [expr {$x_min + 1.6}] [expr {$out1_y + 1.45}]
     trim_dac::pin out1 [expr {$x_max - 1.6}] [expr {$out1_y - 0.15}] $x_max [expr {$out1_y + 1.45}]
-    trim_dac::hwire m2 $x_y [tcl::mathfunc::min {*}$x_taps] [expr {$x_max - 0.15}]
-    trim_dac::pin x [expr {$x_max - 1.6}] [expr {$x_y - 1.45}] $x_max [expr {$x_y + 0.15}]
+    trim_dac::hwire m2 $x_y [expr {$x_min + 0.15}] [tcl::mathfunc::max {*}$x_taps]
+    trim_dac::pin x $x_min [expr {$x_y - 1.45}] [expr {$x_min + 1.6}] [expr {$x_y + 0.15}]
     foreach {net gx} $gate_pins {
         trim_dac::pin $net [expr {$gx - 0.8}] [expr {$pin_top - 1.6}] [expr {$gx + 0.8}] $pin_top
     }

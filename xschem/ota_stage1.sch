@@ -37,9 +37,9 @@ C {lab_pin.sym} 320 170 0 1 {name=l13 lab=out1}
 C {lab_pin.sym} 280 200 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 320 230 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 320 200 0 1 {name=l16 lab=vss}
-T {tail: one device, 6 fingers of the 10 uA bias unit,
-60 uA; VDS,sat 0.14 to 0.17 V keeps the input working below 1.2 V} 210 380 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 400 0 0 {name=M5 l=1u w=72u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tail: one device, 18 fingers of the 4 um by 1 um bias unit, six times
+the diode's three, 60 uA; VDS,sat 0.14 to 0.17 V keeps the input working below 1.2 V} 210 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 400 0 0 {name=M5 l=1u w=72u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 370 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 130 400 0 0 {name=l18 lab=nbias}
 C {lab_pin.sym} 170 430 0 1 {name=l19 lab=vss}

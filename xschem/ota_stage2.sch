@@ -17,9 +17,9 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=avdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=out1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=avdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M7 l=1u w=480u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {sink, 40 fingers of the 10 uA bias unit; it runs
-above the diode's VDS, so it carries 438 uA} 60 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=M7 l=1u w=480u ng=120 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink, 120 fingers of the 4 um by 1 um bias unit, 40 times the diode's
+three; it runs above the diode's VDS, so it carries a little more than 400 uA} 60 180 0 0 0.25 0.25 {}
 C {lab_pin.sym} 20 170 0 1 {name=l5 lab=out}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=nbias}
 C {lab_pin.sym} 20 230 0 1 {name=l7 lab=vss}
