@@ -1,6 +1,78 @@
 #!/usr/bin/env tclsh
-# each drawn block's own row on its extraction beside its schematic, and the
-# core's open-loop figures in the macro's configuration at tt
+# the core's node capacitances from its extraction against their budgets,
+# then each drawn block's own row on its extraction beside its schematic,
+# and the core's open-loop figures in the macro's configuration at tt
+
+proc fetch {values key} {
+    return [expr {[dict exists $values $key] ? [dict get $values $key] : 0.0}]
+}
+
+# capacitance of each net to everything, and between each pair, in fF
+proc capacitances {path} {
+    set fd [open $path]
+    set text [read $fd]
+    close $fd
+    regsub -all {\n\+} $text " " text
+    set scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set total [dict create]
+    set pair [dict create]
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            continue
+        }
+        if {![regexp -nocase {^([-+0-9.e]+)([afpnum]?)$} $value -> number suffix]
+                || ![string is double -strict $number]} {
+            error "pex_compare: $path: cannot read the capacitor line '$line'"
+        }
+        set farad [expr {$suffix eq "" ? $number : $number * [dict get $scale [string tolower $suffix]]}]
+        set femto [expr {$farad * 1e15}]
+        foreach net [list $a $b] {
+            dict set total $net [expr {[fetch $total $net] + $femto}]
+        }
+        set key [lsort [list $a $b]]
+        dict set pair $key [expr {[fetch $pair $key] + $femto}]
+    }
+    return [list $total $pair]
+}
+
+set extraction build/extracted/ota_core.spice
+if {![file exists $extraction]} {
+    puts stderr "pex_compare: no $extraction"
+    exit 1
+}
+lassign [capacitances $extraction] total pair
+set failed 0
+puts "ota_core node capacitance from $extraction, fF"
+puts [format "%-6s %-12s %10s %8s  %s" net to extracted budget verdict]
+foreach {net note} {
+    inp  "plan: 10 fF of the macro's own wiring, not judged here"
+    inn  "plan: 10 fF of the macro's own wiring, not judged here"
+    out  ""
+    out1 ""
+} {
+    if {![dict exists $total $net]} {
+        puts stderr "pex_compare: net $net is not in $extraction"
+        exit 1
+    }
+    puts [format "%-6s %-12s %10.2f %8s  %s" $net everything [dict get $total $net] - $note]
+}
+foreach bias {nbias pbias pcas} {
+    if {![dict exists $total $bias]} {
+        puts stderr "pex_compare: net $bias is not in $extraction"
+        exit 1
+    }
+    set key [lsort [list out $bias]]
+    set value [fetch $pair $key]
+    set verdict [expr {$value <= 5.0 ? "met" : "missed"}]
+    if {![dict exists $pair $key]} { append verdict ", no capacitor between them" }
+    if {$value > 5.0} { set failed 1 }
+    puts [format "%-6s %-12s %10.2f %8s  %s" out $bias $value "<= 5" $verdict]
+}
+if {$failed} {
+    puts stderr "pex_compare: a capacitance budget of ota_core is missed"
+    exit 1
+}
+puts ""
 
 # config, bench, corner and extra arguments of every drawn block's row
 set blocks {
