@@ -55,9 +55,9 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/ota_core.gds $(LYP) doc/ota_core.png
 	$(PYTHON_EXE) scripts/layout_sheet.py $(LYP) doc/leaves.png $(LEAVES:%=build/layout/%.gds)
 
-# extraction of every drawn block into build/extracted, then each block's own
-# row on its extraction beside its schematic, and the core's open-loop
-# figures in the macro
+# extraction of every drawn block into build/extracted, then the core's node
+# capacitances against their budgets, each block's own row on its extraction
+# beside its schematic, and the core's open-loop figures in the macro
 pex: layout cosim
 	for cell in $(DRAWN); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 	tclsh scripts/pex_compare.tcl

@@ -509,3 +509,41 @@ CI time with the power-down and ADC-driver rows
   which changed only documents, took 2,056 s, with the spec check at
   1,549 s, so the time varies by some 10 % from run to run here. The miss
   stands in signoff/pending.
+
+Compact op-amp core
+-------------------
+
+x joined to out1 in the first compact core
+  The first draw of the compact core failed LVS with x and out1 as one net.
+  The DAC's x pin came out level with stage 1's x and out1 pins, so the x
+  wire on metal3 ran through the via stack that takes stage 1's out1 pin up
+  to metal3. x now runs on metal4 and out1 on metal3 between stage 1 and the
+  DAC.
+
+Rules broken by the first compact core
+  The kit's deck found three faults. The two middle rows of M7 face each
+  other with their gate pads, and they were spaced 0.3 um apart by the pads'
+  contacts rather than their poly (Gat.b, 30 places); they are now 0.8 um
+  apart. The nbias line on metal4 jogged 0.5 um between the pads of the two
+  stages and left a notch (M4.b); it is now straight at the height that both
+  pads share, and the script stops if they overlap by less than 0.8 um. The
+  core drew a via stack of its own over the stack at Cc's bottom plate in
+  stage 2, and the two cut arrays came too close (V2.b); the out wire now
+  starts on stage 2's stack.
+
+out to nbias above its budget
+  The extraction of the compact core gives 20.95 fF between out and nbias
+  against the budget of 5 fF (``signoff extract signoff/ota_core.toml
+  ota_core`` at commit b607b2c, read by ``make pex``). All of it is inside
+  stage 2: stage 2 extracted alone from the same GDS gives the same figure,
+  and no wire of nbias passes near out. The sink M7 has its gates on nbias
+  and its drains on out, and the kit's generator puts each drain strip's
+  metal1 0.06 um from its gate. A lone 30-finger row of the kit's hv NMOS at
+  4 um by 1 um (``magic::gencell sg13g2::sg13_hv_nmos``, extracted by Magic
+  with ``ext2spice cthresh 0``) gives 3.41 fF between its gates and its drain
+  strips, so the 120 fingers of M7 carry 13.6 fF before any wiring, and the
+  gate bars beside the ends of the drain strips add most of the rest. Moving
+  the drain straps off the diffusion into the gap between facing rows took
+  0.3 fF off. No placement or shield meets the budget while M7 is drawn with
+  the generator's full drain contacts, so the budget stays missed and
+  ``make pex`` stops on it.
