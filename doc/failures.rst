@@ -542,8 +542,8 @@ out to nbias above its budget
   4 um by 1 um (``magic::gencell sg13g2::sg13_hv_nmos``, extracted by Magic
   with ``ext2spice cthresh 0``) gives 3.41 fF between its gates and its drain
   strips, so the 120 fingers of M7 carry 13.6 fF before any wiring, and the
-  gate bars beside the ends of the drain strips add most of the rest. Moving
-  the drain straps off the diffusion into the gap between facing rows took
+  gate bars beside the ends of the drain strips add most of the rest.
+  Narrowing the drain straps in the gaps between facing rows to 0.6 um took
   0.3 fF off. No placement or shield meets the budget while M7 is drawn with
   the generator's full drain contacts, so the budget stays missed and
   ``make pex`` stops on it.
