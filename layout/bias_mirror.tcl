@@ -65,24 +65,29 @@ proc draw_bias_mirror {} {
     set mp5 [netlist::find $devices XMP5]
     set r1 [netlist::find $devices XR1]
 
-    # every nmos keeps its schematic finger: the model's threshold follows
-    # w/ng, and the diode is the finger of every nbias sink in the macro
-    foreach device [list $mn0 $mn1 $mn2 $mn3 $mn4 $mp4 $mp5] {
+    # the mirror's nmos are unit fingers of one size: the model's threshold
+    # follows w/ng, so a finger of another width mirrors off its ratio
+    set unit [list [expr {[dict get $mn0 w] / [dict get $mn0 ng]}] [dict get $mn0 l]]
+    foreach device [list $mn1 $mn2 $mn4] {
+        if {[dict get $device ng] != 1 || [list [dict get $device w] [dict get $device l]] ne $unit} {
+            error "bias_mirror: [dict get $device name] is drawn as one unit finger of the diode's, $unit"
+        }
+    }
+    set diodes [dict get $mn0 ng]
+    if {$diodes < 2} {
+        error "bias_mirror: XMN0 has ng=$diodes, but the legs sit between diode fingers"
+    }
+    foreach device [list $mn3 $mp4 $mp5] {
         if {[dict get $device ng] != 1} {
             error "bias_mirror: [dict get $device name] has ng=[dict get $device ng], but is drawn as one finger"
         }
     }
-    bias::same $mn1 $mn2 {model w l} "but the legs sit mirrored about the diode"
-    bias::same $mn0 $mn1 {model l} "but the diode and the legs share one row"
     bias::same $mp4 $mp5 {model w l} "but the pull-ups are one two-finger row"
-    set wl [dict get $mn1 w]
-    set ln [dict get $mn0 l]
+    lassign $unit wu ln
 
-    # the pmos source and cascode are split over two rows, one finger width
-    foreach device [list $mp1 $mp2] {
-        if {[dict get $device ng] % 2} {
-            error "bias_mirror: [dict get $device name] has an odd ng, but each row takes half"
-        }
+    # the pmos source and cascode are crossed over two rows, one finger width
+    if {[dict get $mp1 ng] != [dict get $mp2 ng]} {
+        error "bias_mirror: XMP1 and XMP2 differ in ng, but each row takes a share of both"
     }
     set wp [expr {[dict get $mp1 w] / [dict get $mp1 ng]}]
     if {abs([dict get $mp2 w] / [dict get $mp2 ng] - $wp) > 1e-6} {
@@ -103,27 +108,48 @@ proc draw_bias_mirror {} {
     lassign [lindex $units 0] cw cl
     stages::start bias_mirror
 
-    # nmos row: the pbias and pcas legs either side of the diode, a dummy
-    # at each end, then the nbias pull-down and the pin switch with their
-    # pads on top
+    # nmos row of unit fingers between dummies: the pull-down, then the
+    # diode's fingers with the legs set in at a third and two thirds, so
+    # that both sit about the diode's centroid; the pin switch beyond
     set gy(nbias) {2.0 2.6}
     set gy(diode) {3.2 3.8}
     set y0 [expr {[lindex $gy(diode) 1] + 1.0}]
     set x [expr {$ring + $clear}]
     set top $y0
-    foreach name {ndummy_left mn1 mn0 mn2 ndummy_right} w [list $wl $wl [dict get $mn0 w] $wl $wl] {
-        set n($name) [stages::row sg13_hv_nmos $name $x $y0 $w $ln 1 bottom]
+    set mirror {}
+    for {set k 0} {$k < $diodes} {incr k} {
+        lappend mirror mn0_$k
+        foreach leg {mn1 mn2} share {1 2} {
+            if {$k + 1 == max(1, $diodes * $share / 3)} {
+                lappend mirror $leg
+            }
+        }
+    }
+    set row [list ndummy_left mn4 {*}$mirror ndummy_right]
+    foreach name $row {
+        set n($name) [stages::row sg13_hv_nmos $name $x $y0 $wu $ln 1 [expr {$name eq "mn4" ? "top" : "bottom"}]]
         lassign [dict get $n($name) diff] - - x ly2
         set x [expr {$x + 0.8}]
         set top [expr {max($top, $ly2)}]
     }
-    foreach name {mn4 mn3} device [list $mn4 $mn3] {
-        set n($name) [stages::row sg13_hv_nmos $name $x $y0 [dict get $device w] [dict get $device l] 1 top]
-        lassign [dict get $n($name) diff] - - x
-        set x [expr {$x + 0.8}]
-    }
+    set n(mn3) [stages::row sg13_hv_nmos mn3 $x $y0 [dict get $mn3 w] [dict get $mn3 l] 1 top]
+    set top [expr {max($top, [lindex [dict get $n(mn3) diff] 3])}]
 
-    # drain straps above the row, bottom to top diode pbias pcas
+    # gates up to pads: pd on the pull-down, pdb on the switch
+    foreach name {mn4 mn3} net {pd pdb} {
+        lassign [stages::gate_metal $n($name) {0} $pin] - q2
+        set gx [lindex [dict get $n($name) gates] 0]
+        set pad [list [expr {$gx - $pin / 2}] [expr {$q2 - 1.0}] [expr {$gx + $pin / 2}] $q2]
+        stages::rect metal1 {*}$pad
+        stages::rect via1 [expr {$gx - 0.45}] [expr {$q2 - 0.8}] [expr {$gx + 0.45}] [expr {$q2 - 0.2}]
+        stages::rect metal2 {*}$pad
+        stages::rect via2 [expr {$gx - 0.2}] [expr {$q2 - 0.7}] [expr {$gx + 0.2}] [expr {$q2 - 0.3}]
+        set gpin($net) [list metal3 {*}$pad]
+        set top [expr {max($top, $q2)}]
+    }
+    set pdb_band [list [expr {$q2 - 0.8}] [expr {$q2 - 0.2}]]
+
+    # drain straps above the row and the pads, bottom to top diode pbias pcas
     foreach net {diode pbias pcas} i {0 1 2} {
         set dy($net) [list [expr {$top + 1.0 + $i * 2 * $gap}] [expr {$top + 1.0 + $i * 2 * $gap + $gap}]]
     }
@@ -133,7 +159,7 @@ proc draw_bias_mirror {} {
 
     # sources on a vss band low across the row, down through the dummies to
     # the ring; drains up to their straps, gates down to theirs
-    set vband [list [expr {$y0 + 0.3}] [expr {$y0 + $wl - 0.3}]]
+    set vband [list [expr {$y0 + 0.3}] [expr {$y0 + $wu - 0.3}]]
     set xl [expr {([lindex [dict get $n(ndummy_left) diff] 0] + [lindex [dict get $n(ndummy_left) diff] 2]) / 2.0}]
     set xr [expr {([lindex [dict get $n(ndummy_right) diff] 0] + [lindex [dict get $n(ndummy_right) diff] 2]) / 2.0}]
     stages::rect metal2 [expr {$xl - 0.4}] [lindex $vband 0] [expr {$xr + 0.4}] [lindex $vband 1]
@@ -141,21 +167,30 @@ proc draw_bias_mirror {} {
         stages::dummy $n($name) $ny2
         stages::rect via1 [expr {$x - 0.3}] [expr {[lindex $vband 0] + 0.15}] [expr {$x + 0.3}] [expr {[lindex $vband 1] - 0.15}]
     }
-    foreach name {mn1 mn0 mn2} source {0 0 1} drain {pbias diode pcas} gate {nbias diode nbias} {
-        set strips [dict get $n($name) strips]
-        stages::strip_via [lindex $strips $source] {*}$vband
-        set x [lindex $strips [expr {1 - $source}]]
+    set legs {mn1 pbias mn2 pcas}
+    foreach name $mirror {
+        set drain diode
+        set gate diode
+        if {[dict exists $legs $name]} {
+            set drain [dict get $legs $name]
+            set gate nbias
+        }
+        lassign [dict get $n($name) strips] source x
+        stages::strip_via $source {*}$vband
         stages::rect metal1 [expr {$x - 0.13}] [expr {[lindex [dict get $n($name) diff] 3] - 0.5}] [expr {$x + 0.13}] [lindex $dy($drain) 1]
         stages::strip_via $x {*}$dy($drain)
+        if {![info exists left($drain)]} {
+            set left($drain) [expr {$x - 0.3}]
+        }
         lassign $gy($gate) g1 g2
         stages::gate_metal $n($name) {0} [expr {[lindex [dict get $n($name) pads] 1] + 0.025 - $g1}]
         set gx [lindex [dict get $n($name) gates] 0]
         stages::rect via1 [expr {$gx - 0.3}] [expr {$g1 + 0.2}] [expr {$gx + 0.3}] [expr {$g2 - 0.2}]
     }
 
-    # pull-down: source down to the ring, drain down to the nbias strap
-    lassign [dict get $n(mn4) strips] - d4
-    stages::strip_extend $n(mn4) 0 $ny1
+    # pull-down: source on the vss band, drain down to the nbias strap
+    lassign [dict get $n(mn4) strips] s4 d4
+    stages::strip_via $s4 {*}$vband
     stages::rect metal1 [expr {$d4 - 0.13}] [lindex $gy(nbias) 0] [expr {$d4 + 0.13}] [expr {$y0 + 0.5}]
     stages::strip_via $d4 {*}$gy(nbias)
 
@@ -169,29 +204,16 @@ proc draw_bias_mirror {} {
     stages::rect metal2 {*}[lrange $ibias 1 end]
     stages::rect via2 [expr {$d3 - 0.2}] [expr {$y0 + 0.3}] [expr {$d3 + 0.2}] [expr {$top3 - 0.3}]
 
-    # gates up to pads: pd on the pull-down, pdb on the switch
-    foreach name {mn4 mn3} net {pd pdb} {
-        lassign [stages::gate_metal $n($name) {0} $pin] - q2
-        set gx [lindex [dict get $n($name) gates] 0]
-        set pad [list [expr {$gx - $pin / 2}] [expr {$q2 - 1.0}] [expr {$gx + $pin / 2}] $q2]
-        stages::rect metal1 {*}$pad
-        stages::rect via1 [expr {$gx - 0.45}] [expr {$q2 - 0.8}] [expr {$gx + 0.45}] [expr {$q2 - 0.2}]
-        stages::rect metal2 {*}$pad
-        stages::rect via2 [expr {$gx - 0.2}] [expr {$q2 - 0.7}] [expr {$gx + 0.2}] [expr {$q2 - 0.3}]
-        set gpin($net) [list metal3 {*}$pad]
-    }
-    set pdb_band [list [expr {$q2 - 0.8}] [expr {$q2 - 0.2}]]
-
     # risers right of the ring: the diode node joins its two straps, pbias
     # and pcas go up
     set column [expr {$nwidth + 1.0}]
     foreach net {diode pbias pcas} i {0 1 2} {
         set rx($net) [expr {$column + 0.3 + $i * $pitch}]
     }
-    set first [expr {[lindex [dict get $n(mn1) gates] 0] - 0.6}]
-    stages::rect metal2 [expr {[lindex [dict get $n(mn0) gates] 0] - 0.6}] [lindex $gy(diode) 0] [expr {$rx(diode) + 0.3}] [lindex $gy(diode) 1]
+    set first [expr {$d4 - 0.3}]
+    stages::rect metal2 [expr {[lindex [dict get $n(mn0_0) gates] 0] - 0.6}] [lindex $gy(diode) 0] [expr {$rx(diode) + 0.3}] [lindex $gy(diode) 1]
     foreach net {diode pbias pcas} {
-        stages::rect metal2 [expr {[lindex [dict get $n(mn1) strips] 1] - 0.3}] [lindex $dy($net) 0] [expr {$rx($net) + 0.3}] [lindex $dy($net) 1]
+        stages::rect metal2 $left($net) [lindex $dy($net) 0] [expr {$rx($net) + 0.3}] [lindex $dy($net) 1]
     }
 
     # pbias and pcas pull-ups right of the risers, one two-finger row in a
@@ -289,20 +311,25 @@ proc draw_bias_mirror {} {
     set bottom_top [expr {max($ny2 + $ring, $rg4, $py2, $ky2 + 0.65)}]
 
     # pmos block above in its own nwell: two rows, source and cascode
-    # crossed so that their centroids coincide, and the pcas diode at the
-    # upper row's end
+    # crossed so that their centroids coincide, a dummy at the outer end of
+    # each source row, and the pcas diode at the upper row's end. An odd
+    # count puts the extra source finger in the upper row and the extra
+    # cascode finger in the lower, so that both rows hold ng fingers.
     set nwell [expr {$bottom_top + 1.5}]
     set ry1 [expr {$nwell + 0.65}]
     set rx1 0.65
     set xpm [expr {$rx1 + $ring + 1.0}]
     set xa [expr {$xpm + 1.3}]
-    set half1 [expr {[dict get $mp1 ng] / 2}]
-    set half2 [expr {[dict get $mp2 ng] / 2}]
+    set fingers(p1a) [expr {([dict get $mp1 ng] + 1) / 2}]
+    set fingers(p1b) [expr {[dict get $mp1 ng] - $fingers(p1a)}]
+    set fingers(p2a) $fingers(p1b)
+    set fingers(p2b) $fingers(p1a)
     set l1 [dict get $mp1 l]
     set l2 [dict get $mp2 l]
     set y2 [expr {$ry1 + $ring + $clear}]
-    set p2b [stages::row sg13_hv_pmos mp2b $xa $y2 $wp $l2 $half2 top]
-    set p1b [stages::row sg13_hv_pmos mp1b [expr {[lindex [dict get $p2b diff] 2] + $split}] $y2 $wp $l1 $half1 top]
+    set p2b [stages::row sg13_hv_pmos mp2b $xa $y2 $wp $l2 $fingers(p2b) top]
+    set p1b [stages::row sg13_hv_pmos mp1b [expr {[lindex [dict get $p2b diff] 2] + $split}] $y2 $wp $l1 $fingers(p1b) top]
+    set dummy_b [stages::row sg13_hv_pmos pdummy_b [expr {[lindex [dict get $p1b diff] 2] + 0.8}] $y2 $wp $l1 1 top]
     set pad1 [lindex [dict get $p2b pads] 0]
 
     # channel between the rows: row 2 bar, pcas strap, pbias strap, row 1 bar
@@ -311,21 +338,24 @@ proc draw_bias_mirror {} {
     set band(pbias) [list [expr {$t2 + 1.7}] [expr {$t2 + 2.3}]]
     set b1 [expr {$t2 + 2.8}]
     # drawn clear of the rest first, since measure reads every pad in its box
-    set p1a [stages::row sg13_hv_pmos mp1a $xa [expr {$y2 + 50.0}] $wp $l1 $half1 bottom]
+    set p1a [stages::row sg13_hv_pmos mp1a $xa [expr {$y2 + 50.0}] $wp $l1 $fingers(p1a) bottom]
     set padtop [expr {[lindex [dict get $p1a pads] 1] - [lindex [dict get $p1a diff] 1]}]
     set y1 [expr {$b1 + 0.575 - $padtop}]
-    set p1a [stages::measure $p1a $xa $y1]
-    set p2a [stages::row sg13_hv_pmos mp2a [expr {[lindex [dict get $p1a diff] 2] + $split}] $y1 $wp $l2 $half2 bottom]
+    set dummy_a [stages::row sg13_hv_pmos pdummy_a $xa $y1 $wp $l1 1 bottom]
+    set p1a [stages::measure $p1a [expr {[lindex [dict get $dummy_a diff] 2] + 0.8}] $y1]
+    set p2a [stages::row sg13_hv_pmos mp2a [expr {[lindex [dict get $p1a diff] 2] + $split}] $y1 $wp $l2 $fingers(p2a) bottom]
     set p3 [stages::row sg13_hv_pmos mp3 [expr {[lindex [dict get $p2a diff] 2] + $split}] $y1 \
         [dict get $mp3 w] [dict get $mp3 l] 1 bottom]
 
-    set xend [expr {max([lindex [dict get $p3 diff] 2], [lindex [dict get $p1b diff] 2])}]
+    set xend [expr {max([lindex [dict get $p3 diff] 2], [lindex [dict get $dummy_b diff] 2])}]
     set rx2 [expr {$xend + $clear + $ring}]
-    set ry2 [expr {[lindex [dict get $p3 diff] 3] + $clear + $ring}]
+    set ry2 [expr {max([lindex [dict get $p3 diff] 3], [lindex [dict get $p1a diff] 3]) + $clear + $ring}]
     set width [expr {max($rx2 + 0.65, $px2 + 0.5)}]
     stages::rect nwell 0 $nwell [expr {$rx2 + 0.65}] [expr {$ry2 + 0.65}]
     lassign [stages::ring hvnsd hvnsc $rx1 $ry1 $rx2 $ry2] - iy1 - iy2
     stages::rect metal1 $link [expr {$ky2 - $ring}] [expr {$link + 0.6}] [expr {$ry1 + $ring}]
+    stages::dummy $dummy_a $iy2
+    stages::dummy $dummy_b $iy1
 
     # row bands: pmid on the outer side of both rows, pbias on the inner
     # side of the cascodes
@@ -371,19 +401,19 @@ proc draw_bias_mirror {} {
     # gates: each bar reaches the strap of its net, except the lower row's
     # source bar, which rises to the pbias strap on metal3 past the pcas one
     set pb1 [lindex [dict get $p1a pads] 1]
-    stages::gate_metal $p1a [stages::fingers $half1] [expr {$pb1 + 0.025 - [lindex $band(pbias) 0]}]
+    stages::gate_metal $p1a [stages::fingers $fingers(p1a)] [expr {$pb1 + 0.025 - [lindex $band(pbias) 0]}]
     bias::bar_via {*}[bias::span $p1a] $band(pbias)
-    stages::gate_metal $p2a [stages::fingers $half2] [expr {$pb1 + 0.025 - [lindex $band(pcas) 0]}]
+    stages::gate_metal $p2a [stages::fingers $fingers(p2a)] [expr {$pb1 + 0.025 - [lindex $band(pcas) 0]}]
     stages::gate_metal $p3 {0} [expr {$pb1 + 0.025 - [lindex $band(pcas) 0]}]
     set right [lindex [bias::span $p3] 1]
     stages::rect metal1 [lindex [bias::span $p2a] 1] [lindex $band(pcas) 0] $right [expr {$pb1 + 0.025}]
     bias::bar_via [lindex [bias::span $p2a] 0] $right $band(pcas)
-    stages::gate_metal $p2b [stages::fingers $half2] [expr {[lindex $band(pcas) 1] - $pad1 + 0.025}]
+    stages::gate_metal $p2b [stages::fingers $fingers(p2b)] [expr {[lindex $band(pcas) 1] - $pad1 + 0.025}]
     bias::bar_via {*}[bias::span $p2b] $band(pcas)
-    lassign [stages::gate_metal $p1b [stages::fingers $half1] 0.6] q1 q2
+    lassign [stages::gate_metal $p1b [stages::fingers $fingers(p1b)] 0.6] q1 q2
     set qy [expr {($q1 + $q2) / 2.0}]
     set g1b [dict get $p1b gates]
-    foreach k [list [expr {$half1 / 2}] [expr {$half1 - 2}]] {
+    foreach k [list [expr {$fingers(p1b) / 2}] [expr {$fingers(p1b) - 2}]] {
         set x [lindex $g1b $k]
         stages::rect metal2 [expr {$x - 0.5}] $q1 [expr {$x + 0.5}] $q2
         stages::rect via1 [expr {$x - 0.3}] [expr {$q1 + 0.2}] [expr {$x + 0.3}] [expr {$q2 - 0.2}]

@@ -173,7 +173,9 @@ proc latch::preamp {devices riser} {
     set x1 [expr {[lindex [dict get $left diff] 0] - $clear - $ring}]
     set x2 [expr {[lindex [dict get $tail diff] 2] + $clear + $ring}]
     lassign [stages::ring hvpsd hvpsc $x1 0.75 $x2 [expr {$top + $ring}]] - - - ny2
-    stages::rail_vias $x1 $x2 1.0
+    # the cuts stop 0.6 um short of the ring's end, since the last 1 um cut
+    # may otherwise overhang it
+    stages::rail_vias $x1 [expr {$x2 - 0.6}] 1.0
 
     # pair in ABBA order by finger pairs; A is XM2 (inm, drains on amp_p),
     # B is XM1 (inp, drains on amp_n); even strips are the tail
@@ -206,9 +208,14 @@ proc latch::preamp {devices riser} {
         stages::rect metal2 $sx1 [lindex $band($net) 0] $sx2 [lindex $band($net) 1]
     }
 
-    # tail: drains on the tail band, sources up to the ring
+    # tail: drains on the tail band, sources up to the ring; the unit
+    # fingers are shorter than the pair, so their drains rise to the band
+    set rise [expr {[lindex $band(tail) 1] > [lindex [dict get $tail diff] 3]}]
     for {set k 0} {$k < [llength $tstrips]} {incr k} {
         if {$k % 2} {
+            if {$rise} {
+                stages::strip_extend $tail $k [lindex $band(tail) 1]
+            }
             stages::strip_via [lindex $tstrips $k] {*}$band(tail)
         } else {
             stages::strip_extend $tail $k $ny2

@@ -12,7 +12,7 @@ latch's charge at the strobe; 28 ns is
 still short against the strobe period} 480 -150 0 0 0.2 0.2 {}
 T {gm/ID 18 at 5 uA at tt (0.25 uA a square);
 WL 80 um2 keeps the pair sigma near 1.1 mV} -60 50 0 0 0.2 0.2 {}
-T {one 12u/1u unit of the bias mirror, 10 uA} 60 250 0 0 0.2 0.2 {}
+T {three 4u/1u unit fingers of the bias mirror, 10 uA} 60 250 0 0 0.2 0.2 {}
 T {kept small: a larger pair kicks the
 preamplifier harder than it gains in matching} 840 250 0 0 0.2 0.2 {}
 T {full avdd swing: L 0.6 um n, 0.5 um p} 840 60 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l5 lab=inm}
 C {lab_pin.sym} 220 -30 0 1 {name=l6 lab=amp_p}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M3 l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M3 l=1u w=12u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 200 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 120 170 0 1 {name=l10 lab=tail}
 C {lab_pin.sym} 120 230 0 1 {name=l11 lab=vss}
