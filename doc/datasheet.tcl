@@ -518,6 +518,20 @@ foreach step $steps {
 }
 set device_source [string trim [lindex [split $device \n] 0] "# "]
 
+# bias currents from the schematic's devices, beside the avdd current of the
+# same operating point on the extracted blocks
+set operating "| corner | tail, M5 (uA) | stage 2, M6 (uA) | latch tail, M3 (uA) | avdd, extracted (uA) |\n"
+append operating "| --- | --- | --- | --- | --- |\n"
+foreach corner {tt ss ff} {
+    foreach name {tail_ua id6_ua latch_tail_ua extracted_avdd_ua} {
+        if {![info exists op($corner,$name)]} {
+            fail "doc/records/device.txt gives no $name at $corner"
+        }
+    }
+    append operating "| $corner | $op($corner,tail_ua) | $op($corner,id6_ua) | $op($corner,latch_tail_ua) |"
+    append operating " $op($corner,extracted_avdd_ua) |\n"
+}
+
 set crossings [slurp [file join $root doc records crossings.txt]]
 set crossing_source [string trim [lindex [split $crossings \n] 0] "# "]
 set columns {
@@ -599,7 +613,7 @@ set gate [format %.2f [figure [file join $spec macro ff] gate_max_v]]
 
 set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
-    @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
+    @OPERATING@ $operating @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
     @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high] \
     @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us @ADC@ $adc @DRIFT@ $drift \
     @PD_OUT@ [sig4 [figure $wake out_pd_vcm_mv]]] $template]

@@ -157,6 +157,23 @@ tail leaves saturation, and the high edge, where the gain falls 6 dB
 
 ![input range](datasheet_range.png)
 
+## Operating point
+
+Every NMOS that sinks a bias current is a whole number of unit fingers, 4 um
+by 1 um, the finger of the bias mirror's diode, which carries 10 uA in three
+of them. By design the tail carries 60 uA, the stage-2 sink 400 uA and the
+latch preamplifier's tail 10 uA. Their currents below are read from the
+schematic's devices at the operating point of the op-amp in gain of two at
+mid-scale code. The last column is the avdd current of the same operating
+point on the extracted blocks (op-amp, bias mirror, feedback network, input
+switches and latch), without the 10 uA that the bench feeds into ibias.
+Figures from @DEVICE_SOURCE@:
+
+@OPERATING@
+
+The stage-2 device carries more than the sink's 400 uA because the sink's
+drain sits at the 1.6 V output, against 0.7 V on the diode.
+
 ## First stage sizing
 
 The first stage is sized in this order: the unity-gain frequency into the load
