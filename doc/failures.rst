@@ -509,3 +509,25 @@ CI time with the power-down and ADC-driver rows
   which changed only documents, took 2,056 s, with the spec check at
   1,549 s, so the time varies by some 10 % from run to run here. The miss
   stands in signoff/pending.
+
+Bias mirrors at one unit
+------------------------
+
+Unit legs above their ratio
+  With the diode MN0 as three 4 um by 1 um fingers and each leg one such
+  finger, the legs were expected to carry 10/3 uA. They carry 3.96 uA at tt
+  (3.84 at ss, 4.05 at ff; operating_point bench, schematic), because their
+  drains sit near 2.4 V against the diode's 0.72 V, and the 1 um hv NMOS
+  gains some 11 % a volt there. With MP1 left at 24 units the DAC unit, and
+  the trim step with it, would rise 22 % over its former 0.135 uA. MP1 and
+  its cascode MP2 now have 29 units (0.137 uA a unit at tt). The pcas diode
+  MP3 then took 22 % more current, and in the trim bench (schematic, MP3 at
+  4 um) about 0.04 V of headroom moved from the DAC cascodes (0.296 V at ff)
+  to the unit sources (0.329 V at ss). MP3 is now 4.4 um wide, where both
+  keep 0.31 V.
+
+Last rail cut past the latch preamplifier's ring
+  With the tail drawn as three unit fingers the preamplifier's ring became
+  narrower, and the last 1 um via1 of the vss rail overhung the ring's end
+  (V1.c and the Metal1 endcap rule). The cuts now stop 0.6 um short of the
+  ring's end.
