@@ -1,7 +1,6 @@
 #!/usr/bin/env tclsh
-# post of the operating_point bench: runs operating_supply on the extracted
-# blocks at the same corner and conditions, and prints its figures with the
-# prefix extracted_
+# post of the operating_point bench, which reads devices and so runs on the
+# schematic: the same operating point's figures from the extracted blocks
 
 foreach name {SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)] || $env($name) eq ""} {
