@@ -188,19 +188,21 @@ length for gain and the length that keeps the pair's flicker noise low at
 
 Every analog block is drawn by one Magic script of its own from the devices
 of its schematic, passes the kit's DRC deck, matches its schematic in netgen
-and is extracted with its wiring capacitance. The core holds the trim DAC (a
-common-centroid array of units in a ring of dummies), stage 1 (a
-common-centroid pair with dummies at both ends and an interdigitated mirror)
-and stage 2 (the output device, Cc as four cap_cmim units and Rz). The
+and is extracted with its wiring capacitance. The core holds, west to east in one
+row on its vss rail, stage 1 (a common-centroid pair with dummies at both
+ends, an interdigitated mirror and the tail in unit fingers), the trim DAC (a
+common-centroid array of units in a ring of dummies) and stage 2 (the sink,
+Cc as four cap_cmim units with Rz beside them, and the output device, in one
+column). Its inputs are on the west edge, out on the east edge, and the bias
+and DAC gate lines on the south edge. The
 feedback network's eight 5 kOhm units lie in one row with a dummy at each
 end, R2 and R1 interleaved common-centroid (A B B A A B B A). Each input
 switch has its NMOS and PMOS side by side, with a and b on alternate strips
 so that each side gets the same diffusion.
-The bias mirror's NMOS diode and legs share one row with dummies, each leg
-at its schematic finger width on either side of the diode: drawn as equal
-interdigitated units they moved nbias, because the kit's threshold follows
-the finger width. Its cascoded PMOS pair is crossed over two rows, and the
-filter capacitor sits beside nbias. The sampling latch has its preamplifier
+The bias mirror's NMOS diode, its two legs and the power-down device on
+nbias are unit fingers interdigitated in one row between dummies, and its
+cascoded PMOS pair is crossed over two rows with a dummy at each outer end
+of the source device's rows. The filter capacitor sits beside nbias. The sampling latch has its preamplifier
 pair common-centroid with dummies, its 200 kOhm loads as interleaved series
 units, and its StrongARM and SR latch mirrored about the axis on which the
 clock rises. Each block also meets a row of its own on its extraction alone,
