@@ -1,24 +1,26 @@
-bias headroom: pcas against a replica of one trim DAC unit source and cascode
+bias headroom: pcas against trim DAC unit 0 steered into x of stage 1
 
 vavdd avdd 0 {vdd}
 iibias avdd ibias 10u
 xbias avdd 0 ibias nbias pbias pcas 0 avdd bias_mirror
 
-* replica of one DAC unit (MS0, MC0) and its steering switch held on (MX0)
-xsource s pbias avdd avdd sg13_hv_pmos w=2u l=8u ng=1
-xcascode c pcas s avdd sg13_hv_pmos w=2u l=1u ng=1
-xswitch x 0 c avdd sg13_hv_pmos w=1u l=0.5u ng=1
+* stage 1 at its operating point
+vcm vcm 0 1.6
+xstage1 avdd 0 vcm vcm nbias x out1 ota_stage1
+* the loop holds out1 near x, so a source keeps it there in place of stage 2
+eout1 out1 0 x 0 1
 
-* the diode side of stage 1 (M3) at its 30 uA from half of the tail (M5) on nbias;
-* the half tail sits at x rather than at the tail node, so it runs a few percent high
-xmirror x x avdd avdd sg13_hv_pmos w=48u l=1u ng=3
-xtail x nbias 0 0 sg13_hv_nmos w=36u l=1u ng=3
+* code 1 with the rounding cell on out1: unit 0 alone goes into x, which
+* leaves x at its highest and the cascode with the least room of any code
+* that steers a unit there
+vhigh high 0 {vdd}
+xdac avdd 0 pbias pcas high 0 0 0 0 0 0 high high high high high 0 high x out1 trim_dac
 
 .control
-save v(avdd) v(pbias) v(pcas) v(s) v(c) v(x)
+save v(avdd) v(pcas) v(x) v(xdac.s0) v(xdac.c0)
 op
-let source_vsd = v(avdd) - v(s)
-let cascode_vsd = v(s) - v(c)
+let source_vsd = v(avdd) - v(xdac.s0)
+let cascode_vsd = v(xdac.s0) - v(xdac.c0)
 let headroom = source_vsd
 if cascode_vsd < headroom
   let headroom = cascode_vsd
