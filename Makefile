@@ -4,6 +4,21 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
+# tools and kit, from the environment or the machine's own folders
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+# without the kit, xschem fails deep in its rc file with a Tcl error, so every
+# goal that is not known to run without it stops here
+KITLESS_GOALS := unit logic flow flow-reports logic-netlist cosim datasheet clean clean-tree \
+    check-corner check-pd check-seeds
+ifneq ($(filter-out $(KITLESS_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error no ihp-sg13g2 kit in $(PDK_ROOT)/ihp-sg13g2; set PDK_ROOT to the folder that holds it)
+endif
+endif
+
 .PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
 all: netlist cosim
 
@@ -44,7 +59,6 @@ build/layout/%.gds: netlist layout/%.tcl
 
 # the two rules of the kit that its deck leaves to the project, LU.b and the
 # space beside wide metal, measured on every drawn block (rows of the rules bench)
-PYTHON_EXE ?= /opt/eda/bin/python3
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds $(cell))
 
