@@ -19,7 +19,7 @@ $(error no ihp-sg13g2 kit in $(PDK_ROOT)/ihp-sg13g2; set PDK_ROOT to the folder 
 endif
 endif
 
-.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
+.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings rppd-split latch-mc test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
 all: netlist cosim
 
 include mk/cosim.mk
@@ -124,6 +124,29 @@ crossings: clean-tree layout
 	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS) \
 	    > build/crossings.txt; status=$$?; cat build/crossings.txt; \
 	    $(call RECORD,every block extracted,build/crossings.txt,crossings.txt); exit $$status
+
+# the loop and THD benches at tt with each rppd body's capacitance moved onto
+# its resistor's ends, beside the plain extraction, outside CI
+RPPD_CELLS := feedback_network ota_core bias_mirror sampling_latch
+RPPD_DIR := build/rppd-split
+
+rppd-split: clean-tree layout
+	rm -rf $(RPPD_DIR)
+	mkdir -p $(RPPD_DIR)/plain $(RPPD_DIR)/split doc/records
+	for cell in $(RPPD_CELLS); do \
+	    signoff extract signoff/$$cell.toml $$cell >&2 || exit 1; \
+	    cp build/extracted/$$cell.spice $(RPPD_DIR)/plain/ || exit 1; \
+	    magic=build/signoff/$$cell.extract.$$cell/cells/$$cell; \
+	    tclsh scripts/rppd_split.tcl build/extracted/$$cell.spice $$magic/flat.ext $$magic/flat.spice \
+	        $(RPPD_DIR)/split/$$cell.spice || exit 1; \
+	done > $(RPPD_DIR)/split.log
+	for netlists in plain split; do \
+	    signoff sim tb/rppd/rppd.toml loop thd -D netlists=$$netlists --corner tt -j 2 \
+	        --out $(RPPD_DIR)/run/$$netlists || exit 1; \
+	done
+	tclsh scripts/rppd_table.tcl $(RPPD_DIR) > $(RPPD_DIR)/table.txt
+	cat $(RPPD_DIR)/table.txt
+	$(call RECORD,tt with every block extracted,$(RPPD_DIR)/table.txt,rppd_split.txt)
 
 # device-level records on the schematic (operating point, noise shares) at
 # the three corners, outside CI
