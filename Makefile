@@ -102,6 +102,18 @@ cal-mc: clean-tree check-corner check-seeds all
 	    cat build/cal-mc/table.txt; \
 	    $(call RECORD,$(SEEDS) seeds,build/cal-mc/table.txt,cal_mc_$(CORNER).txt); exit $$status
 
+# the latch's own offset bench on its extraction at tt over 20 mismatch seeds,
+# outside CI; the datasheet reads the record
+LATCH_MC_DIR := build/latch-mc
+
+latch-mc: clean-tree layout
+	rm -rf $(LATCH_MC_DIR)
+	mkdir -p $(LATCH_MC_DIR) doc/records
+	signoff sim signoff/sampling_latch.toml latch --corner tt --samples 20 -j 2 --out $(LATCH_MC_DIR)/run
+	tclsh scripts/latch_table.tcl $(LATCH_MC_DIR)/run > $(LATCH_MC_DIR)/table.txt
+	cat $(LATCH_MC_DIR)/table.txt
+	$(call RECORD,20 seeds at tt,$(LATCH_MC_DIR)/table.txt,latch_mc_tt.txt)
+
 # the block benches at the crossings of tb/crossings.toml, outside CI, on the
 # extracted blocks
 CROSSINGS := ss_hot ff_low ff_cold ss_bcs ff_wcs

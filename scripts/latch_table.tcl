@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+# usage: latch_table.tcl RUN
+# the latch bench's offset for each mismatch sample under RUN/spec/latch, with
+# the sample standard deviation and the worst
+
+proc read_text {path} {
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# the netlist that ran: a cell whose subcircuit holds capacitors is extracted,
+# and a netlist of build/xschem that the deck includes is a schematic
+proc netlist {cells deck} {
+    set extracted {}
+    set schematic {}
+    foreach {- name} [regexp -all -inline -line {^\.include\s+"?\S*/build/xschem/(\w+)\.spice"?\s*$} $deck] {
+        lappend schematic $name
+    }
+    foreach {- name body} [regexp -all -inline -line {^\.subckt (\S+)[^\n]*\n((?:(?!\.ends).*\n)*)} $cells] {
+        if {[regexp -line {^[cC]\S* } $body]} {
+            lappend extracted $name
+        } else {
+            lappend schematic $name
+        }
+    }
+    if {[llength $extracted] == 0} {
+        error "no extracted cell in the run's cells.spice"
+    }
+    set text "extracted (capacitance): [join [lsort $extracted] {, }]"
+    if {[llength $schematic] > 0} {
+        append text "; from schematics: [join [lsort $schematic] {, }]"
+    }
+    return $text
+}
+
+proc main {run} {
+    # the run without mismatch is left out
+    set folders [lsort -dictionary [glob -nocomplain -type d [file join $run spec latch *_sample_*]]]
+    if {[llength $folders] < 2} {
+        error "[llength $folders] mismatch samples of the latch bench under $run, not a set"
+    }
+    set first [lindex $folders 0]
+    puts "netlist: [netlist [read_text [file join $first cells.spice]] [read_text [file join $first run.sp]]]"
+    puts [format "%-16s %10s" run offset_mv]
+
+    set offsets {}
+    set failed {}
+    foreach folder $folders {
+        set name [file tail $folder]
+        set value ""
+        foreach line [split [read_text [file join $folder run.log]] \n] {
+            regexp {^offset_mv = (\S+)$} $line -> value
+        }
+        if {![string is double -strict $value]} {
+            puts [format "%-16s %10s" $name failed]
+            lappend failed $name
+            continue
+        }
+        puts [format "%-16s %10.4f" $name $value]
+        lappend offsets [list $name $value]
+    }
+    if {[llength $failed] > 0} {
+        error "no offset from [join $failed {, }]"
+    }
+
+    set count [llength $offsets]
+    set sum 0.0
+    foreach pair $offsets {
+        set sum [expr {$sum + [lindex $pair 1]}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    set worst [lindex $offsets 0]
+    foreach pair $offsets {
+        set value [lindex $pair 1]
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+        if {abs($value) > abs([lindex $worst 1])} {
+            set worst $pair
+        }
+    }
+    puts ""
+    puts "seeds = $count"
+    puts [format "mean_mv = %.4f" $mean]
+    puts [format "sigma_mv = %.4f" [expr {sqrt($squares / ($count - 1))}]]
+    puts [format "worst_mv = %.4f" [lindex $worst 1]]
+    puts "worst_run = [lindex $worst 0]"
+}
+
+if {[llength $argv] != 1} {
+    puts stderr "usage: latch_table.tcl RUN"
+    exit 1
+}
+if {[catch {main [lindex $argv 0]} message]} {
+    puts stderr "latch_table: $message"
+    exit 1
+}
