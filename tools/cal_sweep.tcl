@@ -411,6 +411,18 @@ proc cal_sweep::rounding {} {
     puts [figure rounding_fit_step_mv [dict get $fit trim_step_mv]]
 }
 
+# ngspice processes at once for the sweep's points, from SWEEP_JOBS
+proc cal_sweep::jobs {} {
+    global env
+    if {![info exists env(SWEEP_JOBS)] || $env(SWEEP_JOBS) eq ""} {
+        return 4
+    }
+    if {![regexp {^[1-9][0-9]*$} $env(SWEEP_JOBS)]} {
+        error "SWEEP_JOBS=$env(SWEEP_JOBS) is not a whole number of at least 1"
+    }
+    return $env(SWEEP_JOBS)
+}
+
 proc cal_sweep::sweep {first increment count} {
     global env
     set dir [folder]
@@ -430,7 +442,7 @@ proc cal_sweep::sweep {first increment count} {
     for {set index 0} {$index < $count} {incr index} {
         lappend runs sweep_$index.log [list offset_mv=[millivolts [expr {$first + $index * $increment}]]]
     }
-    simulate $dir $runs 4
+    simulate $dir $runs [jobs]
     puts [report $dir $env(SIGNOFF_CORNER) $count]
 }
 
