@@ -1,10 +1,23 @@
 # calibration over every offset in +/-15 mV, 0.1 mV apart, through the model
-# fitted at CORNER, outside CI; the table is left in build/cal-sweep/CORNER
+# fitted at CORNER from every block's extraction, outside CI; the table is
+# recorded in doc/records. SWEEP_JOBS points run at once
+SWEEP_JOBS ?= 4
+SWEEP_DIR = build/cal-sweep/$(CORNER)
+SWEEP_RUN = $(SWEEP_DIR)/spec/sweep/$(CORNER)
 .PHONY: cal-sweep
 
-cal-sweep: check-corner all layout
-	signoff sim tb/calsweep/sweep.toml sweep --corner $(CORNER) --out build/cal-sweep/$(CORNER)
-	cat build/cal-sweep/$(CORNER)/spec/sweep/$(CORNER)/sweep.txt
+cal-sweep: clean-tree check-corner all layout
+	rm -rf $(SWEEP_DIR)
+	mkdir -p $(SWEEP_DIR) doc/records
+	start=$$(date +%s); \
+	SWEEP_JOBS=$(SWEEP_JOBS) signoff sim tb/calsweep/sweep.toml sweep --corner $(CORNER) --out $(SWEEP_DIR) \
+	    || exit 1; \
+	end=$$(date +%s); \
+	{ tclsh scripts/netlist_of.tcl $(SWEEP_RUN)/cells.spice && \
+	  echo "wall time $$((end - start)) s, $(SWEEP_JOBS) points at once" && \
+	  cat $(SWEEP_RUN)/sweep.txt; } > $(SWEEP_DIR)/table.txt || exit 1
+	cat $(SWEEP_DIR)/table.txt
+	$(call RECORD,model fitted from every block extracted,$(SWEEP_DIR)/table.txt,cal_sweep_$(CORNER).txt)
 
 # the calibration on transistors with -14 and +14 mV placed in series with
 # S_cp, at CORNER, outside CI; the netlist with the offset source is typed out

@@ -3,6 +3,8 @@
 # the latch bench's offset for each mismatch sample under RUN/spec/latch, with
 # the sample standard deviation and the worst
 
+source [file join [file dirname [info script]] netlist_of.tcl]
+
 proc read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
@@ -13,31 +15,6 @@ proc read_text {path} {
     return $text
 }
 
-# the netlist that ran: a cell whose subcircuit holds capacitors is extracted,
-# and a netlist of build/xschem that the deck includes is a schematic
-proc netlist {cells deck} {
-    set extracted {}
-    set schematic {}
-    foreach {- name} [regexp -all -inline -line {^\.include\s+"?\S*/build/xschem/(\w+)\.spice"?\s*$} $deck] {
-        lappend schematic $name
-    }
-    foreach {- name body} [regexp -all -inline -line {^\.subckt (\S+)[^\n]*\n((?:(?!\.ends).*\n)*)} $cells] {
-        if {[regexp -line {^[cC]\S* } $body]} {
-            lappend extracted $name
-        } else {
-            lappend schematic $name
-        }
-    }
-    if {[llength $extracted] == 0} {
-        error "no extracted cell in the run's cells.spice"
-    }
-    set text "extracted (capacitance): [join [lsort $extracted] {, }]"
-    if {[llength $schematic] > 0} {
-        append text "; from schematics: [join [lsort $schematic] {, }]"
-    }
-    return $text
-}
-
 proc main {run} {
     # the run without mismatch is left out
     set folders [lsort -dictionary [glob -nocomplain -type d [file join $run spec latch *_sample_*]]]
@@ -45,7 +22,8 @@ proc main {run} {
         error "[llength $folders] mismatch samples of the latch bench under $run, not a set"
     }
     set first [lindex $folders 0]
-    puts "netlist: [netlist [read_text [file join $first cells.spice]] [read_text [file join $first run.sp]]]"
+    puts "netlist: [netlist_of::describe [read_text [file join $first cells.spice]] \
+        [read_text [file join $first run.sp]]]"
     puts [format "%-16s %10s" run offset_mv]
 
     set offsets {}
