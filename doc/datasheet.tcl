@@ -597,11 +597,36 @@ foreach {block count} $instances {
 }
 set gate [format %.2f [figure [file join $spec macro ff] gate_max_v]]
 
+# the latch's offset over mismatch seeds, from the latch-mc record
+set record [file join $root doc records latch_mc_tt.txt]
+set latch_text [slurp $record]
+set latch_offsets {}
+foreach line [split $latch_text \n] {
+    if {[regexp {^tt_sample_\d+\s+(\S+)$} $line -> value]} {
+        if {![string is double -strict $value]} {
+            fail "$record: a sample's offset reads $value"
+        }
+        lappend latch_offsets $value
+    }
+}
+foreach name {seeds sigma_mv worst_mv} {
+    if {![regexp -line "^$name = (\\S+)\$" $latch_text -> latch($name)]
+            || ![string is double -strict $latch($name)]} {
+        fail "$record holds no $name"
+    }
+}
+if {[llength $latch_offsets] < 2 || [llength $latch_offsets] != $latch(seeds)} {
+    fail "$record lists [llength $latch_offsets] samples against seeds = $latch(seeds)"
+}
+set latch_source [string trim [lindex [split $latch_text \n] 0] "# "]
+
 set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
     @MC_SOURCE@ $mc_source @BLOCKS@ $block_table @TOTAL_AREA@ [format %.0f $total] @GATE@ $gate @LOW@ [sig4 $low] @HIGH@ [sig4 $high] \
     @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us @ADC@ $adc @DRIFT@ $drift \
-    @PD_OUT@ [sig4 [figure $wake out_pd_vcm_mv]]] $template]
+    @PD_OUT@ [sig4 [figure $wake out_pd_vcm_mv]] \
+    @LATCH_SEEDS@ $latch(seeds) @LATCH_SIGMA@ [sig4 $latch(sigma_mv)] @LATCH_WORST@ [sig4 $latch(worst_mv)] \
+    @LATCH_SOURCE@ $latch_source] $template]
 emit [file join $out datasheet.md] $text
 puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

@@ -192,6 +192,13 @@ mismatch seeds for the divider):
 
 @BLOCKS@
 
+The sampling latch's own row has no mismatch. Over @LATCH_SEEDS@ mismatch seeds at
+tt, on the latch's extraction with its kickback (@LATCH_SOURCE@), its
+offset has a sample standard deviation of @LATCH_SIGMA@ mV and a worst of
+@LATCH_WORST@ mV, against a budget of 2 mV sigma. Referred to the op-amp's
+input, the offset is divided by the decide window's integration gain of
+at least 50.
+
 The drawn analog area of the macro, each block counted once per instance,
 is @TOTAL_AREA@ um2, without the calibration logic.
 
