@@ -460,3 +460,92 @@ power-down mode and the ADC-driver rows.
        1,878 and 2,056 s on eight cores, past the 30 minutes; see Design
        failures, CI time with the power-down and ADC-driver rows. The miss
        stands in signoff/pending.
+
+Review of the drawn leaves
+--------------------------
+
+The drawn leaves, their benches and the long runs were read again once every
+analog block ran from its extraction, and a new user's first run was tried
+in a shell without the kit's environment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - The bias mirror's headroom bench typed its own copies of a DAC unit
+       source, cascode and switch, of the stage-1 mirror device and of half
+       the tail, so a change of size in the trim DAC or stage 1 never
+       reached the row pcas_headroom.
+     - serious
+     - The bench runs the drawn bias mirror into the trim DAC and stage 1
+       from their xschem netlists, with code 1 and the rounding cell on
+       out1, so that unit 0 alone goes into x, and reads the VSD of that
+       unit's source and cascode inside the DAC. The row and its limit are
+       unchanged.
+     - ``signoff run signoff/bias_mirror.toml``. At commit 645fcfe the
+       smaller VSD read 0.3297, 0.3020 and 0.3604 V at tt, ss and ff
+       (extracted mirror, schematic DAC and stage 1), against 0.3298,
+       0.3021 and 0.3636 V from the typed copies at commit 3f80b92. x sits 19 to 23 mV
+       higher than under the half tail, which ran high, so at ff the
+       cascode (0.3604 V) is now the smaller of the two.
+   * - 39
+     - In a shell without PDK_ROOT, ``make sim CORNER=tt`` stopped inside
+       the netlister with the Tcl error "no such variable".
+     - minor
+     - The Makefile takes PDK_ROOT from the environment, defaults to
+       /opt/pdk and exports it. Every goal other than those known to run
+       without the kit stops at once, with one line that names the missing
+       ihp-sg13g2 folder, when the kit is not there.
+     - tests/kit.test in ``make unit``: make with PDK_ROOT at a made-up
+       nokit folder fails with that one line, and ``make -n sim CORNER=tt``
+       without PDK_ROOT takes /opt/pdk.
+   * - 40
+     - Magic gives each rppd body a node of its own, which the extraction
+       holds at 1e15 Ohm, so the body's capacitance to the substrate loads
+       neither end, and no figure had measured what that leaves out.
+     - moderate
+     - ``make rppd-split`` moves each body's capacitance half onto each end
+       of its resistor in the extractions of feedback_network, ota_core,
+       bias_mirror and sampling_latch (scripts/rppd_split.tcl, which takes
+       the body of each resistor from Magic's own .ext file), and runs the
+       loop and THD benches at tt on both.
+     - The record doc/records/rppd_split.txt (commit 024ebda, every block
+       extracted): about 205 fF moved, of which 99 fF in the feedback
+       network and 100 fF in the latch's loads. The phase margin fell
+       from 62.98 to 61.76 degrees, more than half a degree, and THD stayed
+       at -76.18 dBc. tests/rppd_split.test checks the split on a small
+       case.
+   * - 41
+     - The latch's offset with kickback was met without mismatch only,
+       against a budget of 2 mV sigma.
+     - moderate
+     - ``make latch-mc`` runs the latch's own bench on its extraction at tt
+       over 20 mismatch seeds and records each offset, the sample standard
+       deviation and the worst; the datasheet reads the record and fails
+       without it.
+     - The record doc/records/latch_mc_tt.txt (commit fe0ae4a): sigma
+       1.358 mV, worst 2.248 mV (seed 3), mean 0.339 mV.
+   * - 42
+     - The record of the calibration through the model came from commit
+       58f7bd3, where only the core was drawn, and ``make cal-sweep`` left
+       its table uncommitted in build/.
+     - minor
+     - ``make cal-sweep`` refuses a tree with uncommitted changes and
+       writes its table, the netlist that ran and its wall time to
+       doc/records/cal_sweep_CORNER.txt. tb/calsweep/sweep.toml includes
+       the macro's configuration, so every block that the sweep runs
+       (the core, the bias mirror, the feedback network, the latch, the
+       input switches and the kit's buffers) comes from its layout.
+       SWEEP_JOBS sets how many points run at once.
+     - The record doc/records/cal_sweep_tt.txt (``make cal-sweep
+       CORNER=tt SWEEP_JOBS=2`` at commit a32e4c7, model fitted from every
+       block extracted): 298 of 301 offsets kept the nearest code, the
+       three misses lay within 0.01 step of a tie, the worst offset left
+       was 0.293 mV, in 644 s. The ss and ff runs with every block
+       extracted are still to be made.

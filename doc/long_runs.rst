@@ -51,20 +51,32 @@ Calibration through the model
 -----------------------------
 
 ``make cal-sweep CORNER=...`` (``signoff sim tb/calsweep/sweep.toml sweep``)
-on 2026-12-25, at commit 58f7bd3. The op-amp is model/ota_model.va, fitted at
-the corner by tools/model_fit.tcl from the extracted ota_core and the
-schematic leaf cells; the latch, switches and DAC are behavioural, cal_sar
-runs in d_cosim and the kit's buffers as transistors. Each of the 301 offsets,
--15 to +15 mV in 0.1 mV steps, is placed in series with the + input and
-calibrated in an ngspice process of its own, four at a time; the offset at
-each code comes from one more run. A miss is a kept code other than the
-nearest, and its distance from a tie is how far the balance point of the trim
-lies from half-way between the two codes, in steps.
+fits the op-amp model, model/ota_model.va, at the corner by
+tools/model_fit.tcl, and calibrates through it. The latch, switches and DAC
+of the loop are behavioural, cal_sar runs in d_cosim and the kit's buffers
+are extracted from the kit's own layout. Each of the 301 offsets, -15 to +15
+mV in 0.1 mV steps, is placed in series with the + input and calibrated in
+an ngspice process of its own, SWEEP_JOBS at a time (four unless set); the
+offset at each code comes from one more run. A miss is a kept code other
+than the nearest, and its distance from a tie is how far the balance point
+of the trim lies from half-way between the two codes, in steps. The target
+refuses a tree with uncommitted changes and writes its table, with the
+netlist that ran and its wall time, to doc/records/cal_sweep_CORNER.txt.
+
+At tt the table is doc/records/cal_sweep_tt.txt, from ``make cal-sweep
+CORNER=tt SWEEP_JOBS=2`` at commit a32e4c7, with the model fitted from
+every block extracted (the core, the bias mirror, the feedback network, the
+sampling latch and the input switches, capacitance only). The ss and ff
+rows still come from commit 58f7bd3 on 2026-12-25, where only the core was
+drawn and extracted and the other blocks ran from their schematics with
+estimated wire loads, and their tables (build/cal-sweep/CORNER) were not
+committed.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - run
      - step at the carry
      - nearest code kept
      - misses, each one code
@@ -72,33 +84,38 @@ lies from half-way between the two codes, in steps.
      - worst offset left
      - wall time
    * - tt
+     - a32e4c7, every block extracted
      - 0.576 mV
      - 298 of 301
      - 3 (-12.3, -3.6, +14.3 mV)
      - 0.01 step
      - 0.293 mV (-12.9 mV, code 54)
-     - 18 min
+     - 644 s, two points at once
    * - ss
+     - 58f7bd3, core extracted
      - 0.546 mV
      - 292 of 301
      - 9 (-15.0, -11.1, -10.0, -8.9, -5.6, +9.7, +10.8, +13.0, +14.1 mV)
      - 0.02 step
      - 0.277 mV (-13.9 mV, code 57)
-     - 17 min
+     - 17 min, four at once
    * - ff
+     - 58f7bd3, core extracted
      - 0.622 mV
      - 299 of 301
      - 2 (-11.4, +12.3 mV)
      - 0.02 step
      - 0.314 mV (-11.4 mV, code 49)
-     - 17 min
+     - 17 min, four at once
+
+At tt the run with every block extracted missed at the same three offsets
+and left the same worst offset as the run of 58f7bd3, with the same step at
+the carry, so drawing the leaves moved nothing that the sweep resolves.
 
 Every offset kept the nearest code or, within 0.02 step of a tie, the one
 beside it, and no offset was left with much more than half a step (0.314 mV at
 ff, where half a step is 0.311 mV), against the 0.6 mV limit. Every miss kept
-the lower of the two codes, a bias of about a hundredth of a step. The table
-of each run is build/cal-sweep/CORNER/spec/sweep/CORNER/sweep.txt, not
-committed.
+the lower of the two codes, a bias of about a hundredth of a step.
 
 The first run of this sweep, at tt on the tree of 992911e, kept the nearest
 code at only 232 of 301 offsets: from -15.0 to -9.4 mV it stuck at code 47,
@@ -491,3 +508,74 @@ Extracted core against the schematic
    ugf_mhz                20.991       21.055
    pm_deg                  63.38       63.935
    crossover_mhz          10.334       10.388
+
+Sampling latch offset over mismatch
+-----------------------------------
+
+``make latch-mc`` at commit fe0ae4a on 2026-12-26 runs the latch bench of
+signoff/sampling_latch.toml at tt over 20 mismatch seeds (``signoff sim
+signoff/sampling_latch.toml latch --corner tt --samples 20 -j 2``), on the
+latch and the kit's buffers extracted (capacitance only), with the bias
+mirror and both level shifters from their schematics, as the latch's own
+configuration runs it. Each seed's offset with kickback comes from the same
+two ramps as the latch's own row. The record is doc/records/latch_mc_tt.txt,
+which the datasheet reads; the target took 9 min 18 s on two threads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - sample standard deviation, 20 seeds
+     - 1.358 mV
+   * - mean
+     - 0.339 mV
+   * - worst
+     - 2.248 mV (seed 3)
+
+The spread is within the budget of 2 mV sigma. The search sees the latch's
+offset at the output, after the decide window's integration gain of at
+least 50, so the worst seed moves a decision by at most about 0.045 mV at
+the op-amp's input.
+
+Body capacitance of the rppd resistors
+--------------------------------------
+
+Magic extracts the body of each rppd resistor as a node of its own, which
+the sign-off holds to ground through 1e15 Ohm, so the body's capacitance to
+the substrate and to its neighbours loads neither end of the resistor.
+``make rppd-split`` extracts the four blocks that hold rppd resistors
+(feedback_network, ota_core for Rz, bias_mirror and sampling_latch) with
+``signoff extract``, moves every capacitance on a body node half onto each
+end of its resistor (scripts/rppd_split.tcl, which finds each resistor's
+body in Magic's .ext file of the same extraction), and runs the loop and THD
+benches at tt through tb/rppd/rppd.toml on both netlists, with every other
+block extracted as in the macro's configuration. At commit 024ebda on
+2026-12-26 the target took 2 min 28 s; the record is
+doc/records/rppd_split.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - plain extraction
+     - bodies split
+   * - phase margin
+     - 62.98 deg
+     - 61.76 deg
+   * - crossover
+     - 10.41 MHz
+     - 10.38 MHz
+   * - THD, 1.6 Vpp at 100 kHz
+     - -76.18 dBc
+     - -76.18 dBc
+
+The bodies hold about 205 fF in all: 99 fF in the feedback network, 100 fF
+in the latch's load resistors, 4.3 fF in the bias filter and 1.2 fF in Rz.
+The phase margin falls by 1.23 degrees, more than half a degree, and THD
+does not move. Split one block at a time by hand at commit 10d45de (the
+loop bench through tb/rppd/rppd.toml, with the other three blocks plain),
+the feedback network alone gave 61.76 degrees, and each of the other three
+gave 62.98 degrees, so the shift comes from the divider's bodies at fb and
+its inner nodes. The plain extraction that the sign-off runs therefore
+reads the phase margin about 1.2 degrees high.
