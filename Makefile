@@ -5,7 +5,22 @@ CORNER ?= tt
 SEEDS ?= 10
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
-.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
+# tools and kit, from the environment or the machine's own folders
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
+
+# without the kit, xschem fails deep in its rc file with a Tcl error, so every
+# goal that is not known to run without it stops here
+KITLESS_GOALS := unit logic flow flow-reports logic-netlist cosim datasheet clean clean-tree \
+    check-corner check-pd check-seeds
+ifneq ($(filter-out $(KITLESS_GOALS),$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error no ihp-sg13g2 kit in $(PDK_ROOT)/ihp-sg13g2; set PDK_ROOT to the folder that holds it)
+endif
+endif
+
+.PHONY: all netlist layout layout-png rules pex sim records datasheet cal-mc crossings rppd-split latch-mc test unit signoff clean check-corner check-pd check-seeds cosim-check clean-tree
 all: netlist cosim
 
 include mk/cosim.mk
@@ -45,7 +60,6 @@ build/layout/%.gds: netlist layout/%.tcl
 
 # the two rules of the kit that its deck leaves to the project, LU.b and the
 # space beside wide metal, measured on every drawn block (rows of the rules bench)
-PYTHON_EXE ?= /opt/eda/bin/python3
 rules: layout
 	$(PYTHON_EXE) tools/layout_rules.py $(foreach cell,$(DRAWN),build/layout/$(cell).gds $(cell))
 
@@ -89,6 +103,18 @@ cal-mc: clean-tree check-corner check-seeds all
 	    cat build/cal-mc/table.txt; \
 	    $(call RECORD,$(SEEDS) seeds,build/cal-mc/table.txt,cal_mc_$(CORNER).txt); exit $$status
 
+# the latch's own offset bench on its extraction at tt over 20 mismatch seeds,
+# outside CI; the datasheet reads the record
+LATCH_MC_DIR := build/latch-mc
+
+latch-mc: clean-tree layout
+	rm -rf $(LATCH_MC_DIR)
+	mkdir -p $(LATCH_MC_DIR) doc/records
+	signoff sim signoff/sampling_latch.toml latch --corner tt --samples 20 -j 2 --out $(LATCH_MC_DIR)/run
+	tclsh scripts/latch_table.tcl $(LATCH_MC_DIR)/run > $(LATCH_MC_DIR)/table.txt
+	cat $(LATCH_MC_DIR)/table.txt
+	$(call RECORD,20 seeds at tt,$(LATCH_MC_DIR)/table.txt,latch_mc_tt.txt)
+
 # the block benches at the crossings of tb/crossings.toml, outside CI, on the
 # extracted blocks
 CROSSINGS := ss_hot ff_low ff_cold ss_bcs ff_wcs
@@ -111,6 +137,29 @@ crossings: clean-tree layout
 	tclsh scripts/sims.tcl $(CROSSING_JOBS) tb/crossings.toml build/crossings $(CROSSING_RUNS) \
 	    > build/crossings.txt; status=$$?; cat build/crossings.txt; \
 	    $(call RECORD,every block extracted,build/crossings.txt,crossings.txt); exit $$status
+
+# the loop and THD benches at tt with each rppd body's capacitance moved onto
+# its resistor's ends, beside the plain extraction, outside CI
+RPPD_CELLS := feedback_network ota_core bias_mirror sampling_latch
+RPPD_DIR := build/rppd-split
+
+rppd-split: clean-tree layout
+	rm -rf $(RPPD_DIR)
+	mkdir -p $(RPPD_DIR)/plain $(RPPD_DIR)/split doc/records
+	for cell in $(RPPD_CELLS); do \
+	    signoff extract signoff/$$cell.toml $$cell >&2 || exit 1; \
+	    cp build/extracted/$$cell.spice $(RPPD_DIR)/plain/ || exit 1; \
+	    magic=build/signoff/$$cell.extract.$$cell/cells/$$cell; \
+	    tclsh scripts/rppd_split.tcl build/extracted/$$cell.spice $$magic/flat.ext $$magic/flat.spice \
+	        $(RPPD_DIR)/split/$$cell.spice || exit 1; \
+	done > $(RPPD_DIR)/split.log
+	for netlists in plain split; do \
+	    signoff sim tb/rppd/rppd.toml loop thd -D netlists=$$netlists --corner tt -j 2 \
+	        --out $(RPPD_DIR)/run/$$netlists || exit 1; \
+	done
+	tclsh scripts/rppd_table.tcl $(RPPD_DIR) > $(RPPD_DIR)/table.txt
+	cat $(RPPD_DIR)/table.txt
+	$(call RECORD,tt with every block extracted,$(RPPD_DIR)/table.txt,rppd_split.txt)
 
 # device-level records on the schematic (operating point, noise shares) at
 # the three corners, outside CI
