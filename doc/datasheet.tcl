@@ -639,6 +639,21 @@ if {[llength $latch_offsets] < 2 || [llength $latch_offsets] != $latch(seeds)} {
 }
 set latch_source [string trim [lindex [split $latch_text \n] 0] "# "]
 
+# the loop and thd benches with the rppd bodies' capacitance on the ends,
+# from the rppd-split record
+set record [file join $root doc records rppd_split.txt]
+set rppd_text [slurp $record]
+set rppd "| figure at tt | as signed off | body capacitance split onto the ends | change |\n"
+append rppd "| --- | --- | --- | --- |\n"
+foreach name {"phase margin (deg)" "THD (dBc)"} {
+    if {![regexp -line "^[string map {( \\( ) \\)} $name]\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\$" $rppd_text -> plain split change]
+            || ![string is double -strict $plain] || ![string is double -strict $split]} {
+        fail "$record holds no line for $name"
+    }
+    append rppd "| $name | [sig4 $plain] | [sig4 $split] | [sig4 $change] |\n"
+}
+set rppd_source [string trim [lindex [split $rppd_text \n] 0] "# "]
+
 set template [slurp [file join $root doc datasheet.in.md]]
 set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @OPERATING@ $operating @DEVICE_SOURCE@ $device_source @CROSSINGS@ $crossing_table @CROSSING_SOURCE@ $crossing_source @CROSSING_VERDICT@ $crossing_verdict \
@@ -646,6 +661,6 @@ set text [string map [list @COMMIT@ $commit @RESULTS@ $table @SIZING@ $sizing \
     @KICK_RISE@ $kick_rise @KICK_FALL@ $kick_fall @WAKE@ $wake_us @ADC@ $adc @DRIFT@ $drift \
     @PD_OUT@ [sig4 [figure $wake out_pd_vcm_mv]] \
     @LATCH_SEEDS@ $latch(seeds) @LATCH_SIGMA@ [sig4 $latch(sigma_mv)] @LATCH_WORST@ [sig4 $latch(worst_mv)] \
-    @LATCH_SOURCE@ $latch_source] $template]
+    @LATCH_SOURCE@ $latch_source @RPPD@ $rppd @RPPD_SOURCE@ $rppd_source] $template]
 emit [file join $out datasheet.md] $text
 puts "datasheet: wrote [file join $out datasheet.md] from the run of $commit"

@@ -136,6 +136,13 @@ Open-loop gain and phase at tt, ss and ff (openloop bench, extracted blocks):
 
 ![open-loop gain and phase](datasheet_bode.png)
 
+The sign-off's extraction leaves the capacitance of each rppd resistor's
+body on a node of its own, which loads neither end. With that capacitance
+split onto each resistor's two ends, the loop and thd benches at tt give
+(@RPPD_SOURCE@):
+
+@RPPD@
+
 Output spectrum at tt, 1.6 Vpp at 100 kHz, from the coherent record of the
 thd bench (extracted blocks):
 
