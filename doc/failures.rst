@@ -548,6 +548,21 @@ out to nbias above its budget
   the generator's full drain contacts, so the budget stays missed and
   ``make pex`` stops on it.
 
+Phase margin under the plan's budget at ff
+  The drawn core gave 61.2 to 61.8 degrees at ff against the plan's budget
+  of 65 (loop bench, extracted blocks). Rz was 2.8 um by 2 um, about
+  1.4 squares, barely above 1/gm6, so its zero sat far above the crossover
+  and added no phase. Lengthened, Rz moves the zero into the left
+  half-plane ahead of the output pole: at 6 um the margin at ff read 65.25
+  degrees, at 8 um 67.38, at 10 um 69.47, with the unity-gain frequency at
+  ss 21.4, 22.5 and 24.3 MHz (loop and openloop benches at ff and ss on the
+  first floorplan, commit 3f80b92 with Rz changed). Rz is now 8 um, where
+  the margin keeps 2 degrees over the budget: 67.40 degrees at ff and 72.19
+  at ss, with 24.3 MHz at ss, on the compact core (commit 6466f88). Cc was
+  left at 3 pF, since a larger Cc would trade the unity-gain frequency for
+  what Rz gives without it. The kick at ff settled in 41 and 73 ns, THD at
+  tt read -76.2 dBc and the input noise at ff 24.8 nV/rtHz with the 8 um Rz.
+
 Bias mirrors at one unit
 ------------------------
 

@@ -68,7 +68,7 @@ ccode5 code5 0 10f
 * clock edge in power-down at tt (at 2.35 to 3.15 us, on vcm, ibias or the
 * mirror's gate by turns), with reltol 1e-4 or 1e-3; the figures are
 * averages of the supplies' charge over whole periods
-.options method=trap reltol=1e-4
+.options method=trap reltol=1e-4 cshunt=1e-16
 .tran 1n {to} 0 10n
 
 .control
