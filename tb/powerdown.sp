@@ -67,7 +67,9 @@ ccode5 code5 0 10f
 * trapezoidal integration: with gear, ngspice's time step collapsed at a
 * clock edge in power-down at tt (at 2.35 to 3.15 us, on vcm, ibias or the
 * mirror's gate by turns), with reltol 1e-4 or 1e-3; the figures are
-* averages of the supplies' charge over whole periods
+* averages of the supplies' charge over whole periods. 0.1 fF on every node:
+* without it the step collapsed at ss 32 ns into the supplies' ramp (on vin,
+* gate or ibias), once Rz was lengthened and the mirrors drawn at one unit
 .options method=trap reltol=1e-4 cshunt=1e-16
 .tran 1n {to} 0 10n
 
