@@ -48,6 +48,34 @@ proc stages::row {model name x y w l nf pads} {
     return [stages::measure [dict create name $name model $model l $l nf $nf] $x $y]
 }
 
+# shorten the contacts of the listed strips to LENGTH at the diffusion edge
+# away from the pads, and their metal1 to the contact's width.  The edit goes
+# into the row's own cell, which every row drawn alike shares.
+proc stages::trim_strips {device fingers length} {
+    lassign [dict get $device diff] - y1 - y2
+    set surround [dict get $sg13g2::ruleset diff_surround]
+    set half [expr {[dict get $sg13g2::ruleset contact_size] / 2.0}]
+    if {[lindex [dict get $device pads] 0] < $y1} {
+        set cut [list $y1 [expr {$y2 - $surround - $length}]]
+    } else {
+        set cut [list [expr {$y1 + $surround + $length}] $y2]
+    }
+    select cell [dict get $device name]
+    edit
+    foreach k $fingers {
+        set x [lindex [dict get $device strips] $k]
+        box values [expr {$x - 0.13}] [lindex $cut 0] [expr {$x + 0.13}] [lindex $cut 1]
+        erase m1
+        box values [expr {$x - 0.13}] $y1 [expr {$x - $half}] $y2
+        erase m1
+        box values [expr {$x + $half}] $y1 [expr {$x + 0.13}] $y2
+        erase m1
+    }
+    select top cell
+    edit
+    select clear
+}
+
 # place a row anew and read back its diffusion, pads, strips and gates
 proc stages::measure {device x y} {
     set diffusion [expr {[string match *pmos [dict get $device model]] ? "hvpdiff" : "hvndiff"}]
@@ -426,6 +454,8 @@ proc draw_ota_stage2 {} {
     set w7 [expr {[dict get $m7 w] / $ng7}]
     set l6 [dict get $m6 l]
     set l7 [dict get $m7 l]
+    # one cut with its metal1 end caps
+    set contact7 0.26
     set riser [list 2.15 [expr {2.15 + $pin}]]
 
     # m6 first, to fix the east end that m7 lines up with
@@ -455,6 +485,18 @@ proc draw_ota_stage2 {} {
         lappend rows $row
         set y [expr {$y + $w7 + ($k % 2 ? 2.0 : 2 * $reach + 0.8)}]
     }
+
+    # m7 drains keep one contact at the gap end, with metal1 no wider than
+    # the contact.  Full strips ran 0.06 um beside their gates up to the gate
+    # bars and put 21 fF between out and nbias.
+    set drains7 {}
+    for {set k 1} {$k < $nf7} {incr k 2} {
+        lappend drains7 $k
+    }
+    foreach row $rows {
+        stages::trim_strips $row $drains7 $contact7
+    }
+
     set bars {}
     foreach row $rows {
         lappend bars [stages::gate_metal $row [stages::fingers $nf7] 0.6]
@@ -467,26 +509,30 @@ proc draw_ota_stage2 {} {
 
     # m7 drains: strips carried across each gap, one out strap in the gap
     set bands {}
+    set reach7 [expr {[dict get $sg13g2::ruleset diff_surround] + $contact7}]
     foreach {a b} {0 1 2 3} {
         lassign [dict get [lindex $rows $a] diff] - - - ay2
         lassign [dict get [lindex $rows $b] diff] - by1
         set mid [expr {($ay2 + $by1) / 2.0}]
         for {set k 1} {$k < [llength $strips]} {incr k 2} {
             set sx [lindex $strips $k]
-            stages::rect metal1 [expr {$sx - 0.13}] [expr {$ay2 - 0.5}] [expr {$sx + 0.13}] [expr {$by1 + 0.5}]
+            stages::rect metal1 [expr {$sx - 0.08}] [expr {$ay2 - $reach7}] [expr {$sx + 0.08}] [expr {$by1 + $reach7}]
+            stages::rect metal1 [expr {$sx - 0.13}] [expr {$mid - 0.5}] [expr {$sx + 0.13}] [expr {$mid + 0.5}]
             stages::strip_via $sx [expr {$mid - 0.45}] [expr {$mid + 0.45}]
         }
         stages::rect metal2 [expr {[lindex $strips 1] - 0.3}] [expr {$mid - 0.3}] [expr {$ox + 1.0}] [expr {$mid + 0.3}]
         lappend bands [expr {$mid - 0.3}]
     }
 
-    # m7 sources: straps on the outer halves, the middle two as one, and a
-    # vss riser west of the rows
+    # m7 sources: straps over the rows up to 0.4 um from the drain edge, the
+    # middle two as one, and a vss riser west of the rows.  The straps also
+    # shield the gates from the out straps in the gaps.
     lassign [lmap row $rows {dict get $row diff}] d1 d2 d3 d4
+    set cover [expr {$w7 - 0.4}]
     set spans [list \
-        [list [expr {[lindex $d1 1] + 0.2}] [expr {[lindex $d1 1] + 2.0}]] \
-        [list [expr {[lindex $d2 3] - 2.0}] [expr {[lindex $d3 1] + 2.0}]] \
-        [list [expr {[lindex $d4 3] - 2.0}] [expr {[lindex $d4 3] - 0.2}]]]
+        [list [expr {[lindex $d1 1] + 0.2}] [expr {[lindex $d1 1] + $cover}]] \
+        [list [expr {[lindex $d2 3] - $cover}] [expr {[lindex $d3 1] + $cover}]] \
+        [list [expr {[lindex $d4 3] - $cover}] [expr {[lindex $d4 3] - 0.2}]]]
     set vx [expr {$s0 - 1.1}]
     foreach span $spans {
         stages::rect metal2 $vx [lindex $span 0] [expr {[lindex $strips end] + 0.15}] [lindex $span 1]
