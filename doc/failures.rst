@@ -544,6 +544,63 @@ out to nbias above its budget
   strips, so the 120 fingers of M7 carry 13.6 fF before any wiring, and the
   gate bars beside the ends of the drain strips add most of the rest.
   Narrowing the drain straps in the gaps between facing rows to 0.6 um took
-  0.3 fF off. No placement or shield meets the budget while M7 is drawn with
-  the generator's full drain contacts, so the budget stays missed and
-  ``make pex`` stops on it.
+  0.3 fF off. No placement or shield met the budget while M7 kept the
+  generator's full drain contacts.
+
+  The third attempt leaves each drain strip of M7 one contact, at the end
+  that faces the gap where the strip is carried to its out strap, and erases
+  the rest of the strip's metal1 in the row's cell. M7's size, unit and
+  fingers and its drain diffusion are unchanged, and the strips no longer
+  reach the gate bars. Each variant below passed ``make all layout rules``
+  and ``signoff run signoff/ota_core.toml`` (DRC, LVS and the open-loop gain
+  row), and its figures are read from the extracted layout by ``make pex``,
+  except nbias to everything, which was summed by hand from the same
+  extraction. The kept variant is commit 0112c40, and the others are that
+  commit with the contact, the metal1 width or the source straps set back as
+  listed.
+
+  ========================  =======  ============================  ========  ===========  ===========
+  drain contact             metal1   vss source straps             out to    out to       nbias to
+                                                                   nbias,    everything,  everything,
+                                                                   fF        fF           fF
+  ========================  =======  ============================  ========  ===========  ===========
+  full, 3.86 um (6466f88)   0.26 um  outer half of each row        20.95     141.55       157.53
+  1.0 um at the gap end     0.26 um  outer half of each row        8.16      114.61       146.76
+  0.6 um at the gap end     0.26 um  outer half of each row        6.75      112.00       145.58
+  one cut at the gap end    0.26 um  outer half of each row        5.54      109.82       144.59
+  one cut at the gap end    0.16 um  outer half of each row        5.37      109.63       144.43
+  one cut at the gap end    0.16 um  up to 0.4 um from the drains  4.02      113.18       146.70
+  ========================  =======  ============================  ========  ===========  ===========
+
+  Shorter contacts and narrower metal1 stopped at 5.37 fF, because the out
+  straps in the gaps still reach the gates over the drain halves of the
+  rows, where no metal covered them. With stage 2 of the variant with 0.16
+  um metal1 and the straps on the outer halves flattened from its GDS and
+  extracted by Magic alone (``extract all``, ``ext2spice cthresh 0``),
+  erasing the out straps and their vias took about 2 fF off. The vss straps
+  now run over the rows up to 0.4 um from the drain edge and shield the
+  gates, which meets the budget at 4.02 fF. The last variant is kept, and
+  ``make pex`` now runs on to the blocks' rows.
+
+  At tt the open-loop and loop benches on the extracted core give the same
+  DC gain of 76.85 dB at commits 6466f88 and 0112c40, a unity-gain frequency
+  of 23.83 and 24.05 MHz, a crossover of 11.10 and 11.19 MHz and a phase
+  margin of 69.81 and 69.84 degrees (``signoff sim signoff/sibling_ota.toml
+  openloop --corner tt -j 1``, and the same for ``loop``). ``make rules``
+  and the core's area (26,716 um2) are unchanged. Each drain strip's current
+  now leaves through one contact and the silicided diffusion. That
+  resistance was not extracted (the extraction is capacitance only), and it
+  is in series with a sink in saturation.
+
+M7's drain contacts
+-------------------
+
+Drain hook of the kit's generator on the source strips
+  The first draw of the shortened drain contacts used the generator's own
+  hook for drawing drains. The generator names the strip at the west end of
+  a row a drain, so its drains are the strips that stage 2 wires to vss.
+  The hook shortened the sources, their vias on the rows' outer halves
+  landed on no metal, and LVS (``make pex`` on the working tree over commit
+  6466f88) found 67 devices against the schematic's 4. The contacts are now
+  trimmed in the row's cell after the generator has drawn it, on the strips
+  that stage 2 wires to out.
