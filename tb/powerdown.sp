@@ -3,7 +3,7 @@ powerdown: supply currents of the whole macro in power-down, logic as the flow's
 .include $ROOT/build/logic/cal_sar.spice
 .include $ROOT/spice/cal_sar_cells.spice
 .include $ROOT/spice/sibling_ota.spice
-.param ramp=0.1u rise=0.15u release=0.2u from=2.5u to=3u
+.param ramp=0.1u rise=0.15u release=0.2u from=2.5u to=3u cline=1p
 .csparam from={from}
 .csparam to={to}
 
@@ -24,7 +24,7 @@ xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
 * the bias line's wiring to the pin and its leakage, 0.33 nA at 3.3 V, which
 * counts in the mirror's share; with the pin open in power-down the line is
 * otherwise held by the devices' leakage alone
-cline ibias 0 1p
+cline ibias 0 {cline}
 rline ibias 0 10G
 
 * column and reference
