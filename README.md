@@ -179,13 +179,15 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make sim CORNER=tt PD=1` | the whole macro's calibration, then power-down from 8.5 to 10.5 us with the column at 2.0 V, and the wake; shows each decision and the analog power-down's edges, and ends with the code before and after, the output in power-down and the wake time |
 | `make cal-mc SEEDS=20` | offset before and after trim for 20 fixed mismatch seeds at `CORNER`, recorded in `doc/records` under the commit that ran it |
 | `make layout` | draws every analog block with Magic into `build/layout`, one script a block |
-| `make pex` | extracts every drawn block and prints each block's own row on its extraction beside its schematic, then the core's open-loop gain, unity-gain frequency and phase margin at tt in the macro |
+| `make pex` | extracts every drawn block, prints the core's capacitance of inp, inn, out and out1 to everything and of out to each bias net against the 5 fF budget (and stops when it is missed), then each block's own row on its extraction beside its schematic, then the core's open-loop gain, unity-gain frequency and phase margin at tt in the macro |
 | `make rules` | prints LU.b and the space beside wide metal, measured on every drawn block |
 | `make layout-png` | the pictures of the drawn core and of the drawn leaves in `doc/` |
 | `make crossings` | the block benches at the crossings of `tb/crossings.toml`, recorded in `doc/records` |
-| `make records` | operating point and noise shares on the schematic at three corners, recorded in `doc/records` |
+| `make records` | operating point and noise shares on the schematic at three corners, with the extraction's avdd current beside the operating point, recorded in `doc/records` |
+| `make latch-mc` | the sampling latch's offset with kickback on its extraction at tt over 20 mismatch seeds, with the standard deviation and the worst, recorded in `doc/records` |
+| `make rppd-split` | the loop and thd benches at tt with each rppd body's capacitance split onto its resistor's ends, beside the extraction as signed off, recorded in `doc/records` |
 | `make model CORNER=tt` | fits the Verilog-A model at that corner from the core's runs and leaves the card and the compiled model in `build/model` |
-| `make cal-sweep CORNER=tt` | the calibration through the fitted model over every offset in +/-15 mV, 0.1 mV apart, with the kept code and the offset left for each |
+| `make cal-sweep CORNER=tt` | the calibration through the model fitted from every block's extraction over every offset in +/-15 mV, 0.1 mV apart, with the kept code and the offset left for each, recorded in `doc/records` |
 | `make cal-wide CORNER=tt` | the whole macro's calibration on transistors with -14 and +14 mV placed in series with S_cp, and the offset left by each |
 | `make logic` | the calibration logic's self-checking bench and reset test in Icarus |
 | `make flow` | the calibration logic through Yosys and the OpenROAD flow at the slow and fast corners |
@@ -194,9 +196,10 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 | `make test` | unit tests, then `signoff run` on every configuration in `signoff/` |
 | `make netlist` | xschem netlists of the leaf cells into `build/xschem` |
 
-`make cal-mc`, `make crossings` and `make records` refuse a tree with
-uncommitted changes outside `doc/records`, so that every record names a commit
-that can be checked out again.
+The targets that write a record (`make cal-mc`, `make cal-sweep`, `make
+crossings`, `make latch-mc`, `make records`, `make rppd-split`) refuse a tree
+with uncommitted changes outside `doc/records`, so that every record names a
+commit that can be checked out again.
 
 On a fresh machine `make sim CORNER=tt` runs the main job and `make test`
 passes the tests, each building what it needs from source. `.ci/run` installs
@@ -207,7 +210,8 @@ The project needs the machine's tools: ngspice 45 with d_cosim, xschem,
 Verilator, Magic, netgen, KLayout's Python module (`$PYTHON_EXE`), Icarus
 Verilog, Yosys, OpenROAD with its flow under `$FLOW_HOME`, OpenVAF, tclsh,
 gnuplot, and the sign-off command `signoff`, with the ihp-sg13g2 kit under
-`$PDK_ROOT`. `signoff` judges every row against the specification's limits and
+`$PDK_ROOT` (/opt/pdk when it is not set; a goal that needs the kit stops at
+once with one line when the kit is not there). `signoff` judges every row against the specification's limits and
 ends with its verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`.
 
