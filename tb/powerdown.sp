@@ -3,14 +3,16 @@ powerdown: supply currents of the whole macro in power-down, logic as the flow's
 .include $ROOT/build/logic/cal_sar.spice
 .include $ROOT/spice/cal_sar_cells.spice
 .include $ROOT/spice/sibling_ota.spice
-.param ramp=0.1u rise=0.15u release=0.2u from=2.5u to=3u cline=1p
+.param ramp=0.3u rise=0.35u release=0.4u from=2.5u to=3u
 .csparam from={from}
 .csparam to={to}
 
 * supplies; the ibias mirror has a source of its own, so that its share is
-* read apart. Every source rises from 0 V over the first 0.1 us: the operating
+* read apart. Every source rises from 0 V over the first 0.3 us: the operating
 * point of some 2,300 logic transistors with their flops failed at tt, while
-* one with every source at 0 V is found at once
+* one with every source at 0 V is found at once. Over a ramp of 0.1 or 0.2 us
+* the time step collapsed at ss 32 or 94 ns in (on vin, gate or ibias), and
+* 0.1 fF on every node (cshunt) moved the collapse to a clock edge at ff
 vavdd avdd 0 pwl(0 0 {ramp} {vdd})
 vdvdd dvdd 0 pwl(0 0 {ramp} {dvdd})
 vmirror mirror_supply 0 pwl(0 0 {ramp} {vdd})
@@ -24,7 +26,7 @@ xmirror ibias gate mirror_supply mirror_supply sg13_hv_pmos w=8u l=4u ng=1
 * the bias line's wiring to the pin and its leakage, 0.33 nA at 3.3 V, which
 * counts in the mirror's share; with the pin open in power-down the line is
 * otherwise held by the devices' leakage alone
-cline ibias 0 {cline}
+cline ibias 0 1p
 rline ibias 0 10G
 
 * column and reference
@@ -67,10 +69,8 @@ ccode5 code5 0 10f
 * trapezoidal integration: with gear, ngspice's time step collapsed at a
 * clock edge in power-down at tt (at 2.35 to 3.15 us, on vcm, ibias or the
 * mirror's gate by turns), with reltol 1e-4 or 1e-3; the figures are
-* averages of the supplies' charge over whole periods. 0.1 fF on every node:
-* without it the step collapsed at ss 32 ns into the supplies' ramp (on vin,
-* gate or ibias), once Rz was lengthened and the mirrors drawn at one unit
-.options method=trap reltol=1e-4 cshunt=1e-16
+* averages of the supplies' charge over whole periods
+.options method=trap reltol=1e-4
 .tran 1n {to} 0 10n
 
 .control
