@@ -617,6 +617,21 @@ Phase margin under the plan's budget at ff
   what Rz gives without it. The kick at ff settled in 41 and 73 ns, THD at
   tt read -76.2 dBc and the input noise at ff 24.8 nV/rtHz with the 8 um Rz.
 
+Power-down bench stopped in the supplies' ramp
+  With Rz lengthened, the power-down bench stopped at ss with 'timestep too
+  small' 32 ns into the supplies' 0.1 us ramp (on vin, then on the
+  reference mirror's gate once the mirrors were at one unit), so the row
+  got no value at ss, where it had read 0.112 uA. A ramp of 0.2 us moved the
+  stop to 94 ns (on ibias). 0.1 fF on every node (cshunt) let ss through
+  but stopped ff at a clock edge 0.25 us after the release (on ibias), and
+  1 pF more on the bias line stopped ff at the same edge. The supplies now
+  ramp over 0.3 us, pd rises at 0.35 us and the reset is released at
+  0.4 us; the averages still start at 2.5 us. With that timing and no
+  cshunt (``signoff sim signoff/sibling_ota_powerdown.toml powerdown --at
+  ramp=0.3e-6 --at rise=0.35e-6 --at release=0.4e-6`` on the tree before
+  commit a3a4bda, which made it the deck's own) the bench read 0.233 uA at
+  tt, 0.114 uA at ss and 2.780 uA at ff, as before.
+
 Bias mirrors at one unit
 ------------------------
 
