@@ -41,7 +41,9 @@ proc read_rows {path} {
             set keys {}
         } elseif {[regexp {^(\w+)\s*=\s*(.*)$} $line -> key value]} {
             if {$table eq "" && $key eq "include"} {
-                set rows [dict merge $rows [read_rows [string trim $value \"]]]
+                foreach included [regexp -all -inline {[^\s",\[\]]+} $value] {
+                    set rows [dict merge $rows [read_rows $included]]
+                }
             }
             dict set keys $key [string trim $value {[] }]
         }
