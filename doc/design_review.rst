@@ -515,12 +515,13 @@ in a shell without the kit's environment.
        bias_mirror and sampling_latch (scripts/rppd_split.tcl, which takes
        the body of each resistor from Magic's own .ext file), and runs the
        loop and THD benches at tt on both.
-     - The record doc/records/rppd_split.txt (commit 024ebda, every block
-       extracted): about 205 fF moved, of which 99 fF in the feedback
+     - The record doc/records/rppd_split.txt (commit a3a4bda, every block
+       extracted): about 206 fF moved, of which 99 fF in the feedback
        network and 100 fF in the latch's loads. The phase margin fell
-       from 62.98 to 61.76 degrees, more than half a degree, and THD stayed
-       at -76.18 dBc. tests/rppd_split.test checks the split on a small
-       case.
+       from 70.05 to 68.76 degrees, more than half a degree, and THD stayed
+       at -75.98 dBc. The difference stands in signoff/pending as a tool
+       row, and the datasheet gives both. tests/rppd_split.test checks the
+       split on a small case.
    * - 41
      - The latch's offset with kickback was met without mismatch only,
        against a budget of 2 mV sigma.
@@ -529,8 +530,9 @@ in a shell without the kit's environment.
        over 20 mismatch seeds and records each offset, the sample standard
        deviation and the worst; the datasheet reads the record and fails
        without it.
-     - The record doc/records/latch_mc_tt.txt (commit fe0ae4a): sigma
-       1.358 mV, worst 2.248 mV (seed 3), mean 0.339 mV.
+     - The record doc/records/latch_mc_tt.txt (commit a3a4bda, the latch's
+       tail at one unit): sigma 1.481 mV, worst 3.148 mV (seed 10), mean
+       0.028 mV.
    * - 42
      - The record of the calibration through the model came from commit
        58f7bd3, where only the core was drawn, and ``make cal-sweep`` left
