@@ -632,6 +632,16 @@ Power-down bench stopped in the supplies' ramp
   commit a3a4bda, which made it the deck's own) the bench read 0.233 uA at
   tt, 0.114 uA at ss and 2.780 uA at ff, as before.
 
+Latch bench stopped at ff and -20 C
+  The crossings at commit 312d851 ran every bench but one: the latch bench
+  at ff and -20 C stopped with 'timestep too small' at 6.15 us, in its fine
+  ramp, on ibias, which the bench fed from an ideal source with nothing but
+  the bias mirror's pin switch on the node. The bench now puts 1 pF of bias
+  line on ibias, as the power-down bench does. It then passed at ff and
+  -20 C (offset 0.087 mV, kick 1.898 mV), and read the same figures as
+  before at tt, ss and ff (``signoff sim tb/crossings.toml latch`` and
+  ``signoff sim signoff/sibling_ota.toml latch``).
+
 Bias mirrors at one unit
 ------------------------
 

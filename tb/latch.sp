@@ -6,6 +6,7 @@ vlatch latch_supply 0 {vdd}
 vdvdd dvdd 0 {dvdd}
 * nbias from the macro's own bias mirror, as the macro biases the latch
 iibias avdd ibias 10u
+cibias ibias 0 1p
 xbias avdd 0 ibias nbias pbias pcas 0 avdd bias_mirror
 
 * strobe path
