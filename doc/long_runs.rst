@@ -63,20 +63,17 @@ of the trim lies from half-way between the two codes, in steps. The target
 refuses a tree with uncommitted changes and writes its table, with the
 netlist that ran and its wall time, to doc/records/cal_sweep_CORNER.txt.
 
-At tt the table is doc/records/cal_sweep_tt.txt, from ``make cal-sweep
-CORNER=tt SWEEP_JOBS=2`` at commit a32e4c7, with the model fitted from
-every block extracted (the core, the bias mirror, the feedback network, the
-sampling latch and the input switches, capacitance only). The ss and ff
-rows still come from commit 58f7bd3 on 2026-12-25, where only the core was
-drawn and extracted and the other blocks ran from their schematics with
-estimated wire loads, and their tables (build/cal-sweep/CORNER) were not
-committed.
+The tables are doc/records/cal_sweep_tt.txt, cal_sweep_ss.txt and
+cal_sweep_ff.txt, from ``make cal-sweep CORNER=...`` (four points at once)
+at commit a3a4bda, on the compact core with its mirrors at one unit, with
+the model fitted from every block extracted (the core, the bias mirror, the
+feedback network, the sampling latch and the input switches, capacitance
+only).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - run
      - step at the carry
      - nearest code kept
      - misses, each one code
@@ -84,38 +81,34 @@ committed.
      - worst offset left
      - wall time
    * - tt
-     - a32e4c7, every block extracted
-     - 0.576 mV
-     - 298 of 301
-     - 3 (-12.3, -3.6, +14.3 mV)
-     - 0.01 step
-     - 0.293 mV (-12.9 mV, code 54)
-     - 644 s, two points at once
+     - 0.582 mV
+     - 296 of 301
+     - 5 (-14.8, -14.2, -13.6, -4.8, +12.1 mV)
+     - 0.04 step
+     - 0.295 mV (-14.8 mV, code 56)
+     - 396 s
    * - ss
-     - 58f7bd3, core extracted
-     - 0.546 mV
-     - 292 of 301
-     - 9 (-15.0, -11.1, -10.0, -8.9, -5.6, +9.7, +10.8, +13.0, +14.1 mV)
-     - 0.02 step
-     - 0.277 mV (-13.9 mV, code 57)
-     - 17 min, four at once
+     - 0.536 mV
+     - 296 of 301
+     - 5 (-12.0, -10.9, -8.2, -5.5, +14.4 mV)
+     - 0.03 step
+     - 0.271 mV (-12.0 mV, code 53)
+     - 383 s
    * - ff
-     - 58f7bd3, core extracted
-     - 0.622 mV
+     - 0.644 mV
      - 299 of 301
-     - 2 (-11.4, +12.3 mV)
-     - 0.02 step
-     - 0.314 mV (-11.4 mV, code 49)
-     - 17 min, four at once
+     - 2 (-11.8, -10.5 mV)
+     - 0.00 step
+     - 0.325 mV (+14.7 mV, code 9)
+     - 366 s
 
-At tt the run with every block extracted missed at the same three offsets
-and left the same worst offset as the run of 58f7bd3, with the same step at
-the carry, so drawing the leaves moved nothing that the sweep resolves.
-
-Every offset kept the nearest code or, within 0.02 step of a tie, the one
-beside it, and no offset was left with much more than half a step (0.314 mV at
-ff, where half a step is 0.311 mV), against the 0.6 mV limit. Every miss kept
-the lower of the two codes, a bias of about a hundredth of a step.
+Every offset kept the nearest code or, within 0.04 step of a tie, the one
+beside it, and no offset was left with more than about half a step (0.325 mV
+at ff, where half a step is 0.322 mV), against the 0.6 mV limit. Every miss
+kept the lower of the two codes. The runs before the core was redrawn (tt at
+commit a32e4c7, ss and ff at 58f7bd3 with only the core drawn) kept the
+nearest code at 298, 292 and 299 offsets, within 0.02 step of a tie, and
+left at most 0.314 mV.
 
 The first run of this sweep, at tt on the tree of 992911e, kept the nearest
 code at only 232 of 301 offsets: from -15.0 to -9.4 mV it stuck at code 47,
@@ -403,13 +396,14 @@ floor that the decide window's integration gain needs, and ff_wcs reads
 Device-level records
 --------------------
 
-``make records`` at commit e9530ab on 2026-12-26, on the schematic (these
-benches probe devices inside ota_core, which the flat extraction renumbers).
-It runs the operating_point and noise_shares benches of tb/records.toml at
-tt, ss and ff, 2 s on six threads. Every figure below read the same as in
-the records at commit 58f7bd3 (whose tree held uncommitted changes) and at
-commit 730d963, before the bias filter's resistor went from 50 to 5 kOhm,
-which carries no DC current.
+``make records`` at commit 312d851 on 2026-12-26, on the schematic (these
+benches probe devices inside ota_core, which the flat extraction renumbers),
+with the avdd current of the same operating point on the extracted blocks
+beside it, without the 10 uA that the bench feeds into ibias. It runs the
+operating_point and noise_shares benches of tb/records.toml at tt, ss and
+ff, 29 s on six threads. Every bias-mirroring NMOS is at one unit here: the
+pbias and pcas branches carry about 3.9 uA where the 3 um legs before gave
+3.2, and MP1 grew to 29 units, so the DAC unit stays near 0.135 uA.
 
 .. list-table::
    :header-rows: 1
@@ -423,9 +417,9 @@ which carries no DC current.
      - 0.495
      - 0.436
    * - pair current (uA)
-     - 29.95
-     - 29.39
-     - 30.49
+     - 29.96
+     - 29.38
+     - 30.53
    * - gm/ID of the pair (S/A)
      - 15.7
      - 16.8
@@ -433,11 +427,11 @@ which carries no DC current.
    * - gds of a pair device (uS)
      - 3.14
      - 3.52
-     - 2.81
+     - 2.82
    * - gds of a mirror device (uS)
      - 0.355
      - 0.335
-     - 0.397
+     - 0.395
    * - A1 = gm1/(gds2 + gds4), hand (dB)
      - 42.58
      - 42.18
@@ -446,46 +440,54 @@ which carries no DC current.
      - 1.000
      - 1.000
      - 1.001
+   * - tail current (uA)
+     - 60.12
+     - 58.95
+     - 61.25
    * - tail VDS less its saturation voltage (V)
-     - 0.586
-     - 0.535
-     - 0.641
+     - 0.588
+     - 0.538
+     - 0.642
    * - second stage current (uA)
-     - 437.9
-     - 437.1
-     - 438.2
+     - 440.1
+     - 439.6
+     - 440.1
    * - gm6 (mS)
-     - 3.67
-     - 3.95
-     - 3.33
+     - 3.68
+     - 3.97
+     - 3.34
    * - pbias branch (uA)
-     - 3.25
-     - 3.24
-     - 3.23
+     - 3.96
+     - 3.84
+     - 4.05
    * - pcas branch (uA)
-     - 3.17
-     - 3.15
-     - 3.16
+     - 3.86
+     - 3.73
+     - 3.95
    * - DAC unit (uA)
-     - 0.135
-     - 0.135
-     - 0.135
+     - 0.137
+     - 0.133
+     - 0.140
    * - latch tail (uA)
-     - 10.05
+     - 10.06
      - 9.87
-     - 10.23
+     - 10.25
+   * - avdd current of the extracted blocks (uA)
+     - 518.1
+     - 516.0
+     - 519.6
    * - total input noise at 100 kHz (nV/rtHz)
      - 23.11
-     - 21.70
+     - 21.71
      - 24.86
    * - op-amp's own share (nV/rtHz)
      - 13.92
      - 12.96
-     - 15.20
+     - 15.19
    * - pair's share (nV/rtHz)
      - 11.76
      - 10.99
-     - 12.75
+     - 12.74
    * - column source's share (nV/rtHz)
      - 12.87
      - 11.82
@@ -499,27 +501,29 @@ the column source through the signal gain of 1.995, so the total holds the
 Extracted core against the schematic
 ------------------------------------
 
-``make pex`` at commit 730d963 on 2026-12-25, tt, openloop and loop benches:
+``make pex`` at commit 5453d12 on 2026-12-26, tt, openloop and loop benches,
+on the compact core (the capacitance table that the target prints first is
+in the design review):
 
 .. code-block:: text
 
    figure              extracted    schematic
-   dc_gain_db             77.054       77.053
-   ugf_mhz                20.991       21.055
-   pm_deg                  63.38       63.935
-   crossover_mhz          10.334       10.388
+   dc_gain_db             76.839       76.835
+   ugf_mhz                23.08        22.377
+   pm_deg                 70.049       70.395
+   crossover_mhz          10.83        10.607
 
 Sampling latch offset over mismatch
 -----------------------------------
 
-``make latch-mc`` at commit fe0ae4a on 2026-12-26 runs the latch bench of
+``make latch-mc`` at commit a3a4bda on 2026-12-26, with the latch tail at three unit fingers, runs the latch bench of
 signoff/sampling_latch.toml at tt over 20 mismatch seeds (``signoff sim
 signoff/sampling_latch.toml latch --corner tt --samples 20 -j 2``), on the
 latch and the kit's buffers extracted (capacitance only), with the bias
 mirror and both level shifters from their schematics, as the latch's own
 configuration runs it. Each seed's offset with kickback comes from the same
 two ramps as the latch's own row. The record is doc/records/latch_mc_tt.txt,
-which the datasheet reads; the target took 9 min 18 s on two threads.
+which the datasheet reads; the target took about 9 minutes on two threads.
 
 .. list-table::
    :header-rows: 1
@@ -527,16 +531,17 @@ which the datasheet reads; the target took 9 min 18 s on two threads.
    * - figure
      - value
    * - sample standard deviation, 20 seeds
-     - 1.358 mV
+     - 1.481 mV
    * - mean
-     - 0.339 mV
+     - 0.028 mV
    * - worst
-     - 2.248 mV (seed 3)
+     - 3.148 mV (seed 10)
 
 The spread is within the budget of 2 mV sigma. The search sees the latch's
 offset at the output, after the decide window's integration gain of at
-least 50, so the worst seed moves a decision by at most about 0.045 mV at
-the op-amp's input.
+least 50, so the worst seed moves a decision by at most about 0.063 mV at
+the op-amp's input. The record before the latch tail went to unit fingers
+(commit fe0ae4a) read 1.358 mV and a worst of 2.248 mV.
 
 Body capacitance of the rppd resistors
 --------------------------------------
@@ -550,8 +555,8 @@ the substrate and to its neighbours loads neither end of the resistor.
 end of its resistor (scripts/rppd_split.tcl, which finds each resistor's
 body in Magic's .ext file of the same extraction), and runs the loop and THD
 benches at tt through tb/rppd/rppd.toml on both netlists, with every other
-block extracted as in the macro's configuration. At commit 024ebda on
-2026-12-26 the target took 2 min 28 s; the record is
+block extracted as in the macro's configuration. At commit a3a4bda on
+2026-12-26, on the compact core with Rz at 8 um, the record is
 doc/records/rppd_split.txt.
 
 .. list-table::
@@ -561,19 +566,22 @@ doc/records/rppd_split.txt.
      - plain extraction
      - bodies split
    * - phase margin
-     - 62.98 deg
-     - 61.76 deg
+     - 70.05 deg
+     - 68.76 deg
    * - crossover
-     - 10.41 MHz
-     - 10.38 MHz
+     - 10.83 MHz
+     - 10.79 MHz
    * - THD, 1.6 Vpp at 100 kHz
-     - -76.18 dBc
-     - -76.18 dBc
+     - -75.98 dBc
+     - -75.97 dBc
 
-The bodies hold about 205 fF in all: 99 fF in the feedback network, 100 fF
-in the latch's load resistors, 4.3 fF in the bias filter and 1.2 fF in Rz.
-The phase margin falls by 1.23 degrees, more than half a degree, and THD
-does not move. Split one block at a time by hand at commit 10d45de (the
+The bodies hold about 206 fF in all: 99 fF in the feedback network, 100 fF
+in the latch's load resistors, 4.3 fF in the bias filter and 3.0 fF in Rz.
+The phase margin falls by 1.29 degrees, more than half a degree, and THD
+does not move; the miss stands in signoff/pending as a tool row, and the
+datasheet gives both figures. Before the core was redrawn (commit 024ebda)
+the margin fell from 62.98 to 61.76 degrees. Split one block at a time by
+hand at commit 10d45de (the
 loop bench through tb/rppd/rppd.toml, with the other three blocks plain),
 the feedback network alone gave 61.76 degrees, and each of the other three
 gave 62.98 degrees, so the shift comes from the divider's bodies at fb and
