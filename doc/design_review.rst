@@ -551,3 +551,51 @@ in a shell without the kit's environment.
        every block extracted): the nearest code kept at 296, 296 and 299 of
        301 offsets, every miss within 0.04 step of a tie, the worst offset
        left 0.295, 0.271 and 0.325 mV, in 366 to 396 s a corner.
+   * - 43
+     - The drawn core's floorplan left a quarter of its 34,703 um2 box
+       empty, ran nbias beside out (44 fF between them in the extraction)
+       and put its pins where no neighbour of the assembly sits.
+     - moderate
+     - The core is one row on its vss rail: stage 1, the trim DAC, and
+       stage 2 as a column (sink, Cc with Rz, output device), in a box of
+       242.1 by 110.35 um (26,716 um2). nbias runs along the core's foot.
+       Each of M7's drain strips keeps one contact, at the end where it is
+       carried to its out strap, and the vss source straps cover the rows'
+       gates (Design failures, out to nbias above its budget). inp and inn
+       are on the west edge, out on the east edge, the bias and DAC gate
+       lines and pdb on the south edge.
+     - ``make pex`` prints the core's capacitance from its extraction and
+       stops when out to a bias net passes 5 fF or a net is missing: out to
+       nbias 4.02 fF, to pbias and pcas none, at commit b460a1a.
+       ``signoff run signoff/ota_core.toml`` in CI (DRC, LVS, extraction,
+       open-loop gain).
+   * - 44
+     - The NMOS that mirror the bias were not one unit (3 um legs in the
+       bias mirror against 12 um fingers in the tail, the stage-2 sink and
+       the latch tail), so the kit's width-dependent threshold moved the
+       mirrored currents by 8 to 25 %.
+     - serious
+     - Every NMOS on nbias is fingers of 4 um by 1 um and every ratio a
+       finger count: the diode 3, each leg 1, the power-down device on
+       nbias 1, the tail 18, the stage-2 sink 120, the latch tail 3. The
+       bias mirror interdigitates diode, legs and the power-down device
+       between dummies, and the PMOS that mirror pbias end their rows in
+       dummies. The legs carry 3.96 uA at tt (their drains sit 1.7 V above
+       the diode's), so MP1 and MP2 grew to 29 units and MP3 to 4.4 um
+       (Design failures, Unit legs above their ratio).
+     - ``make records``: the tail, stage-2 and latch-tail currents at the
+       three corners from the schematic's operating point, with the
+       extraction's avdd current beside them, in the datasheet's
+       operating-point table. ``signoff run`` of bias_mirror.toml and
+       sampling_latch.toml in CI; the fault bias_nbias_diode_wide (the
+       diode at six fingers) in the faults check.
+   * - 45
+     - The phase margin at ff, 61.2 to 61.8 degrees, was under the plan's
+       budget of 65.
+     - minor
+     - Rz lengthened from 2.8 to 8 um (about 1 kOhm), which puts its zero
+       in the left half-plane ahead of the output pole; Cc stays 3 pF
+       (Design failures, Phase margin under the plan's budget at ff).
+     - loop and openloop benches in CI at every corner: 67.40 degrees at
+       ff and 24.3 MHz at ss on the compact core (commit 6466f88, loop and
+       openloop at ff and ss).
