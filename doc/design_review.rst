@@ -566,7 +566,7 @@ in a shell without the kit's environment.
        lines and pdb on the south edge.
      - ``make pex`` prints the core's capacitance from its extraction and
        stops when out to a bias net passes 5 fF or a net is missing: out to
-       nbias 4.02 fF, to pbias and pcas none, at commit b460a1a.
+       nbias 4.02 fF, to pbias and pcas none, at commit 5453d12.
        ``signoff run signoff/ota_core.toml`` in CI (DRC, LVS, extraction,
        open-loop gain).
    * - 44
