@@ -248,7 +248,7 @@ than the transistors.
 Crossings
 ---------
 
-``make crossings`` at commit 2d5f826 on 2026-12-26, with every analog block
+``make crossings`` at commit 084df01 on 2026-12-26, on the compact core with its mirrors at one unit,, with every analog block
 and the kit's buffers extracted (capacitance only). It runs each block's
 short benches once at the corners of tb/crossings.toml, which extend the
 three corners to the rest of the specification's ranges:
@@ -302,20 +302,17 @@ three corners to the rest of the specification's ranges:
 ff_low is also the shifters' narrowest gap between the rails, and ss_wide
 their widest, where only the shifters bench ran. The inputrange bench always
 runs at 3.0 V and -20 C, the conditions of its rows, so at a crossing it
-moves only the transistors and passives. The 41 runs took 165 s on eight
+moves only the transistors and passives. The 41 runs took 200 s on seven
 threads, none failed, and no row was missed. Its output is
 doc/records/crossings.txt, which the datasheet reads. The run before it, at
-commit e9530ab, read 231 uA of idle current in the latch bench at ff_cold,
-with the SR latch held on its symmetric point (Design failures); the bench
-now starts q low, and the run above reads 10.1 uA there, with every other
-figure as before. Against the record with only the core extracted (commit
-58f7bd3, where the other blocks carried estimated wire loads), the latch
-offsets rose from 0.03 to 0.07 mV to 0.07 to 0.13 mV and its resolve time
-by about a quarter, the shifters' edges came 15 to 30 % faster, the phase
-margin rose by 0.5 to 0.7 degree, and the op-amp's other figures moved by
-1 % or less. The lowest level that holds the gain within 6 dB reads 0.8 V
-in place of 0.85 V only because the sweep now starts there. The worst figure
-of each row:
+commit 312d851, stopped in the latch bench at ff_cold on the ibias node, and
+the bench now carries 1 pF of bias line there (Design failures, Latch bench
+stopped at ff and -20 C). Against the record of the first drawn floorplan
+(commit 2d5f826), the phase margin rose by 5.7 to 7.5 degrees with the
+longer Rz and the unity-gain frequency by 7 to 10 %; with the unit legs the
+DAC step and the trim range moved by -2 to +4 %, 12 to 25 mV of headroom
+went from the DAC cascodes to the unit sources, and the other figures moved
+by 0.5 % or less. The worst figure of each row:
 
 .. list-table::
    :header-rows: 1
@@ -326,15 +323,15 @@ of each row:
      - at
    * - open-loop DC gain
      - 70 dB or more
-     - 75.97 dB
+     - 75.81 dB
      - ff_low
    * - unity-gain frequency
      - 10 MHz or more
-     - 16.91 MHz
+     - 18.42 MHz
      - ss_hot
    * - phase margin
      - 55 deg or more
-     - 59.67 deg
+     - 66.39 deg
      - ff_cold
    * - input noise at 100 kHz
      - 30 nV/rtHz or less
@@ -342,7 +339,7 @@ of each row:
      - ss_hot
    * - lowest input common mode
      - 1.2 V or less
-     - 0.916 V
+     - 0.913 V
      - ss_hot, ss_bcs
    * - highest input common mode
      - 2.0 V or more
@@ -350,7 +347,7 @@ of each row:
      - ss_hot, ss_bcs
    * - trim range, shorter side
      - 15 mV or more
-     - 16.91 mV
+     - 16.61 mV
      - ss_bcs
    * - rounding move over one step
      - 0.35 to 0.65
@@ -358,7 +355,7 @@ of each row:
      - ff_cold
    * - THD, 1.6 Vpp at 100 kHz
      - -60 dBc or less
-     - -74.88 dBc
+     - -74.76 dBc
      - ss_hot
    * - THD bench amplitude
      - 1.56 to 1.64 Vpp
@@ -366,11 +363,11 @@ of each row:
      - ff_low, ff_cold, ss_bcs
    * - DAC cascode VSD
      - 0.25 V or more
-     - 0.339 V
+     - 0.315 V
      - ff_wcs
    * - DAC source VSD
      - 0.25 V or more
-     - 0.301 V
+     - 0.314 V
      - ss_bcs
    * - latch offset with kickback
      - within 0.5 mV
@@ -389,9 +386,9 @@ of each row:
      - 1.00
      - every crossing
 
-The unity-gain frequency is lowest at ss_hot, 16.9 MHz, above the 16 MHz
+The unity-gain frequency is lowest at ss_hot, 18.4 MHz, above the 16 MHz
 floor that the decide window's integration gain needs, and ff_wcs reads
-17.9 MHz, so the hot corners with high-sheet passives are the slow ones.
+19.7 MHz, so the hot corners with high-sheet passives are the slow ones.
 
 Device-level records
 --------------------
