@@ -157,11 +157,14 @@ and over 10 mismatch seeds for the divider):
 | level_down | 1 | 44 um2 | delay | <= 10 ns | 0.7879 ns |
 
 Counted once per instance, the drawn analog blocks take 52,151 um2, without
-the calibration logic. The bias mirror's NMOS legs sit at their schematic
-finger widths on either side of the diode, with dummies, rather than
-interdigitated at one unit width: at a common unit the kit's width-dependent
-threshold moved nbias and cut the tail current by 8 to 25 %
-(Design failures, Drawn leaves).
+the calibration logic. Every NMOS that mirrors the bias current is fingers
+of one unit, 4 um by 1 um, and every ratio a finger count (the diode 3, each
+leg 1, the tail 18, the stage-2 sink 120, the latch tail 3), so the kit's
+width-dependent threshold no longer moves the mirrored currents. The core is
+one row on its vss rail (stage 1, the trim DAC, then stage 2 as a column),
+with its inputs on the west edge, out on the east edge and the bias and DAC
+gate lines on the south edge, and out couples 4.02 fF to nbias and nothing to
+pbias or pcas in its extraction (`make pex`).
 
 ![drawn ota_core](doc/ota_core.png)
 
