@@ -457,9 +457,10 @@ power-down mode and the ADC-driver rows.
        was timed before it entered CI, at 4 to 5 minutes a corner with
        three corners side by side.
      - CI time, recorded: the CI runs of commits bd7aaba and 38fbed7 took
-       1,878 and 2,056 s on eight cores, past the 30 minutes; see Design
-       failures, CI time with the power-down and ADC-driver rows. The miss
-       stands in signoff/pending.
+       1,878 and 2,056 s on eight cores, past the 30 minutes. With the
+       power-down and wake rows in a configuration of their own, run beside
+       the macro's, the CI run of commit eee0ecb took 1,786 s; see Design
+       failures, CI time with the power-down and ADC-driver rows.
 
 Review of the drawn leaves
 --------------------------

@@ -507,8 +507,14 @@ CI time with the power-down and ADC-driver rows
   329 s, set now by the rounding and bias-diode faults, which run through
   the fitted model (about 5 minutes each). The CI run of commit 38fbed7,
   which changed only documents, took 2,056 s, with the spec check at
-  1,549 s, so the time varies by some 10 % from run to run here. The miss
-  stands in signoff/pending.
+  1,549 s, so the time varies by some 10 % from run to run here. The
+  power-down and wake rows now have a configuration of their own,
+  signoff/sibling_ota_powerdown.toml, on the same extracted blocks, which
+  CI runs beside the macro's, so that their whole-macro runs start at once
+  rather than after the specification's rows. The CI run of commit eee0ecb
+  took 1,786 s: the power-down configuration's runs took 706 s, and the
+  macro's spec check took 1,438 s and its faults check 265 s. That is
+  within the 30 minutes by 14 s only, against the 10 % that runs vary by.
 
 Compact op-amp core
 -------------------

@@ -44,76 +44,77 @@ rows, the project's own, have a configuration of their own on the same
 extracted blocks, `signoff/sibling_ota_powerdown.toml`, so that CI starts
 their whole-macro runs beside the specification's rather than after them.
 
-The figures below come from the CI run of commit bd7aaba on 2026-12-26
+The figures below come from the CI run of commit eee0ecb on 2026-12-26
 (`.ci/run` on a clean clone with a copy of the shared documents beside it,
-1,878 s wall on eight cores, past the 30 minutes that CI aims at), whose
+1,786 s wall on eight cores, within the 30 minutes that CI aims at), whose
 verdicts were SIGNOFF PASS for the seven drawn blocks' configurations and
-SIGNOFF OPEN for the macro's, whose one failed row, the power-down current
-at ff, stands in `signoff/pending`. Worst is the corner or mismatch sample
-nearest the limit. The netlist column says what was simulated: every analog
-block extracted, the drawn blocks' GDS, the Verilog-A model fitted at the
-same corner from the extracted blocks, the RTL, the routed logic, or, for
-the power-down current, every analog block extracted with the routed logic
-as the kit's transistors. `doc/datasheet.md` lists every row with its
-typical figure. The faults check planted all seven faults of the macro's
-configuration and the one of the feedback network's, and each failed its
-row.
+the macro's, and SIGNOFF OPEN for the power-down configuration, whose one
+failed row, the power-down current at ff, stands in `signoff/pending`.
+Worst is the corner or mismatch sample nearest the limit. The netlist
+column says what was simulated: every analog block extracted, the drawn
+blocks' GDS, the Verilog-A model fitted at the same corner from the
+extracted blocks, the RTL, the routed logic, or, for the power-down current,
+every analog block extracted with the routed logic as the kit's transistors.
+`doc/datasheet.md` lists every row with its typical figure. The faults check
+planted the six faults of the macro's configuration, the one of the
+power-down configuration and the one of the feedback network's, and each
+failed its row.
 
 | row | limit | worst | at | netlist |
 | --- | --- | --- | --- | --- |
 | loop sign (+1 when + raises out) | >= 1 | 1  | tt, ss, ff alike | extracted blocks |
-| open-loop DC gain | >= 70 dB | 76.57 dB | ff | extracted blocks |
-| unity-gain frequency | >= 10 MHz | 20.56 MHz | ss | extracted blocks |
-| phase margin, gain of two | >= 55 deg | 61.78 deg | ff | extracted blocks |
-| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.56 dBc | ss | extracted blocks |
-| THD stretch | <= -70 dBc | -76.18 dBc | tt | extracted blocks |
-| offset after calibration, 10 seeds a corner | >= -0.6 and <= 0.6 mV | 0.2119 mV | tt sample 3 | extracted blocks |
-| offset before trim, sigma | none | 0.938 mV | tt, sigma of 10 samples | extracted blocks |
-| trim range, shorter side | >= 15 mV | 16.91 mV | ss | extracted blocks |
+| open-loop DC gain | >= 70 dB | 76.41 dB | ff | extracted blocks |
+| unity-gain frequency | >= 10 MHz | 22.62 MHz | ff | extracted blocks |
+| phase margin, gain of two | >= 55 deg | 67.57 deg | ff | extracted blocks |
+| THD, 1.6 Vpp at 100 kHz | <= -60 dBc | -75.26 dBc | ss | extracted blocks |
+| THD stretch | <= -70 dBc | -75.98 dBc | tt | extracted blocks |
+| offset after calibration, 10 seeds a corner | >= -0.6 and <= 0.6 mV | -0.3245 mV | ff sample 6 | extracted blocks |
+| offset before trim, sigma | none | 1.16 mV | tt, sigma of 10 samples | extracted blocks |
+| trim range, shorter side | >= 15 mV | 16.61 mV | ss | extracted blocks |
 | cycles from reset release to code fixed | <= 64 | 63  | tt, ss, ff alike | extracted blocks |
-| input noise at 100 kHz | <= 30 nV/rtHz | 24.82 nV/rtHz | ff | extracted blocks |
-| power | <= 3 mW | 1.729 mW | tt | extracted blocks |
-| lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9164 V | ss temp=-20 vdd=3.0 | extracted blocks |
+| input noise at 100 kHz | <= 30 nV/rtHz | 24.81 nV/rtHz | ff | extracted blocks |
+| power | <= 3 mW | 1.741 mW | tt | extracted blocks |
+| lowest input common mode, 3.0 V, -20 C | <= 1.2 V | 0.9126 V | ss temp=-20 vdd=3.0 | extracted blocks |
 | highest input common mode, 3.0 V, -20 C | >= 2.0 V | 2.87 V | ss temp=-20 vdd=3.0 | extracted blocks |
-| whole macro at tt, calibration then sine | <= -60 dBc | -76.18 dBc | tt | extracted blocks |
-| whole macro at every corner | <= -60 dBc | -75.55 dBc | ss | extracted blocks |
-| model THD against the transistors | <= 4 dB | 0.1008 dB | ss | model |
-| model SFDR, 4096 points (stretch) | >= 72 dB | 76.14 dB | tt | model |
+| whole macro at tt, calibration then sine | <= -60 dBc | -75.97 dBc | tt | extracted blocks |
+| whole macro at every corner | <= -60 dBc | -75.26 dBc | ss | extracted blocks |
+| model THD against the transistors | <= 4 dB | 0.2607 dB | ss | model |
+| model SFDR, 4096 points (stretch) | >= 72 dB | 75.8 dB | tt | model |
 | logic bench failures | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | outputs unknown after reset | <= 0 | 0  | Icarus, no corner | RTL in Icarus |
 | setup slack, slow and fast, 5 % derate | >= 0 ns | 77.84 ns | slow and fast | routed logic |
 | hold slack, slow and fast, 5 % derate | >= 0 ns | 0.0974 ns | slow and fast | routed logic |
 | routing violations | <= 0 | 0  | one layout | routed logic |
 | power-down current, logic as transistors, clock running (project) | <= 1 uA | 2.78 uA | ff | extracted blocks, logic as routed transistors |
-| power-down current of the analog alone (project) | <= 1 uA | 0.004344 uA | ff | extracted blocks |
-| wake, pd falling to within 0.78 mV (project) | <= 5 us | 1.214 us | ss | extracted blocks |
+| power-down current of the analog alone (project) | <= 1 uA | 0.00437 uA | ff | extracted blocks |
+| wake, pd falling to within 0.78 mV (project) | <= 5 us | 1.156 us | ss | extracted blocks |
 | code moved by a wake (project) | <= 0 | 0  | tt, ss, ff alike | extracted blocks |
 | done kept through a wake (project) | >= 1 | 1  | tt, ss, ff alike | extracted blocks |
 | rounding move over one step (project) | >= 0.35 and <= 0.65 | 0.4907  | ss | extracted blocks |
-| make-before-break at the switch gates (project) | >= 50 ns | 101.5 ns | ff sample 4 | extracted blocks |
+| make-before-break at the switch gates (project) | >= 50 ns | 101.5 ns | ff sample 6 | extracted blocks |
 | sampling latch offset with kickback (project) | >= -0.5 and <= 0.5 mV | 0.128 mV | ff | extracted blocks |
-| kick on vcm after a strobe edge (project) | <= 5 mV | 1.837 mV | ff | extracted blocks |
+| kick on vcm after a strobe edge (project) | <= 5 mV | 1.839 mV | ff | extracted blocks |
 | output amplitude, THD bench (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
 | output amplitude, whole macro (project) | >= 1.56 and <= 1.64 Vpp | 1.595 Vpp | ff | extracted blocks |
-| DAC cascode VSD (project) | >= 0.25 V | 0.339 V | ff | extracted blocks |
-| DAC source VSD (project) | >= 0.25 V | 0.3013 V | ss | extracted blocks |
-| LU.b, N+ to nearest substrate tie (project) | <= 20 um | 8.275 um | one layout a block | drawn blocks |
+| DAC cascode VSD (project) | >= 0.25 V | 0.315 V | ff | extracted blocks |
+| DAC source VSD (project) | >= 0.25 V | 0.3142 V | ss | extracted blocks |
+| LU.b, N+ to nearest substrate tie (project) | <= 20 um | 11.9 um | one layout a block | drawn blocks |
 | spaces beside wide metal under rule (project) | <= 0 | 0  | one layout a block | drawn blocks |
 | smallest margin beside wide metal (project) | >= 0 um | 0.06 um | one layout a block | drawn blocks |
 | code error at k + 0.3 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
 | code error at k + 0.7 steps, k = 31 (project) | >= 0 and <= 0 | 0  | tt, ss, ff alike | model |
-| settling after the sampling kick, out at 2.4 V (project) | <= 250 ns | 67.01 ns | ff | extracted blocks |
-| settling after the sampling kick, out at 0.8 V (project) | <= 250 ns | 80.49 ns | ss | extracted blocks |
+| settling after the sampling kick, out at 2.4 V (project) | <= 250 ns | 45.67 ns | ss | extracted blocks |
+| settling after the sampling kick, out at 0.8 V (project) | <= 250 ns | 72.01 ns | ff | extracted blocks |
 | closed-loop DC gain (project) | >= 1.99 and <= 2.01 | 1.999  | ff | extracted blocks |
-| slew rate, rising (project) | >= 10 V/us | 20.32 V/us | ss | extracted blocks |
-| slew rate, falling (project) | >= 10 V/us | 12.98 V/us | ss | extracted blocks |
-| PSRR of avdd at 100 kHz, input-referred (project) | >= 40 dB | 47.31 dB | ss | extracted blocks |
-| CMRR at 100 kHz, open loop (project) | >= 60 dB | 92.62 dB | ff | extracted blocks |
-| trimmed offset at -20 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | 0.2121 mV | tt sample 6 | extracted blocks |
-| trimmed offset at 85 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | 0.3562 mV | tt sample 3 | extracted blocks |
-| 27 C offset read again after both (project) | >= -0.01 and <= 0.01 mV | 2.064e-07 mV | tt sample 4 | extracted blocks |
-| nbias shift from -20 to 85 C (project) | >= 30 mV | 67.42 mV | tt sample 4 | extracted blocks |
-| fitted unity-gain frequency (project) | >= 16 MHz | 20.69 MHz | ss | model |
+| slew rate, rising (project) | >= 10 V/us | 19.51 V/us | ss | extracted blocks |
+| slew rate, falling (project) | >= 10 V/us | 13.82 V/us | ss | extracted blocks |
+| PSRR of avdd at 100 kHz, input-referred (project) | >= 40 dB | 47.36 dB | ss | extracted blocks |
+| CMRR at 100 kHz, open loop (project) | >= 60 dB | 92.51 dB | ff | extracted blocks |
+| trimmed offset at -20 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | 0.269 mV | tt sample 2 | extracted blocks |
+| trimmed offset at 85 C, trimmed at 27 C, 10 seeds (project) | >= -0.6 and <= 0.6 mV | -0.367 mV | tt sample 2 | extracted blocks |
+| 27 C offset read again after both (project) | >= -0.01 and <= 0.01 mV | 3.994e-07 mV | tt sample 6 | extracted blocks |
+| nbias shift from -20 to 85 C (project) | >= 30 mV | 65.35 mV | tt sample 9 | extracted blocks |
+| fitted unity-gain frequency (project) | >= 16 MHz | 23.12 MHz | ff | model |
 | macro output drift between record periods (project) | <= 0.08 mV | 0.01347 mV | ss | extracted blocks |
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
@@ -128,19 +129,25 @@ cells 0.82 uA there, while the analog blocks and the bias mirror draw a few
 nA. Three attempts (the clock tree, the port buffers, the hold margin) are
 recorded in `doc/records` and in the design failures; the row stands in
 `signoff/pending`, and meeting it needs the logic's supply cut in
-power-down with the code kept in the avdd domain. CI took 1,878 s, and
-2,056 s in the run of commit 38fbed7, which changed only documents: past
-its 30 minutes, which also stands in `signoff/pending`.
+power-down with the code kept in the avdd domain.
 
-The long runs outside CI (`doc/long_runs.rst`)
-add the calibration through the fitted model at every offset in +/-15 mV at
-tt, ss and ff (commit 58f7bd3, with only the core drawn), which kept the
-nearest code or, within 0.02 step of a tie, the one beside it; the
-calibration on transistors with -14 and +14 mV placed at the input at each
-corner (commit ccd4328, every block extracted), which left at most 0.19 mV;
-20 mismatch seeds of the whole macro at tt, worst -0.295 mV; and the block
-benches at five crossings of the specification's ranges, where every row
-was met.
+The phase margin is read on extractions that leave each rppd resistor's
+body capacitance on a node of its own. With that capacitance split onto the
+resistors' ends the margin at tt reads 1.29 degrees lower (`make
+rppd-split`, in the datasheet), which stands in `signoff/pending` as a row
+of the sign-off tool's extraction.
+
+The long runs outside CI (`doc/long_runs.rst`), on the compact core with
+its mirrors at one unit, add the calibration through the fitted model at
+every offset in +/-15 mV at tt, ss and ff (commit a3a4bda), which kept the
+nearest code or, within 0.04 step of a tie, the one beside it and left at
+most 0.325 mV; the sampling latch's offset with kickback over 20 mismatch
+seeds on its extraction (commit a3a4bda), sigma 1.48 mV against a budget of
+2 mV; and the block benches at five crossings of the specification's ranges
+(commit 084df01), where every row was met. The calibration on transistors
+with -14 and +14 mV placed at the input at each corner (commit ccd4328,
+before the core was redrawn) left at most 0.19 mV, and 20 mismatch seeds of
+the whole macro at tt (the same commit), worst -0.295 mV.
 
 The drawn blocks, each DRC clean in the kit's deck and LVS matched by netgen,
 and the row that each meets on its extraction alone (worst over tt, ss and ff,
@@ -148,15 +155,15 @@ and over 10 mismatch seeds for the divider):
 
 | block | instances | area | own row | limit | worst |
 | --- | --- | --- | --- | --- | --- |
-| ota_core | 1 | 34,703 um2 | open-loop DC gain, loaded as in the macro | >= 70 dB | 76.57 dB |
-| bias_mirror | 1 | 5,180 um2 | smaller VSD of a replica DAC unit source and cascode | >= 0.25 V | 0.3021 V |
+| ota_core | 1 | 26,716 um2 | open-loop DC gain, loaded as in the macro | >= 70 dB | 76.41 dB |
+| bias_mirror | 1 | 6,711 um2 | smaller VSD of a DAC unit source and cascode, driven from the bias mirror | >= 0.25 V | 0.3149 V |
 | feedback_network | 1 | 1,764 um2 | divider ratio against one half, 10 seeds | >= -0.2 and <= 0.2 % | -0.08116 % |
 | input_switch | 4 | 166 um2 | largest on-resistance over 1.2 to 2.0 V | <= 1 kOhm | 536.7 Ohm |
-| sampling_latch | 1 | 5,221 um2 | offset with kickback at the operating point | >= -0.5 and <= 0.5 mV | 0.128 mV |
+| sampling_latch | 1 | 5,183 um2 | offset with kickback at the operating point | >= -0.5 and <= 0.5 mV | 0.128 mV |
 | level_up | 13 | 352 um2 | delay, avdd 3.0 and 3.6 V | <= 10 ns | 3.251 ns |
 | level_down | 1 | 44 um2 | delay | <= 10 ns | 0.7879 ns |
 
-Counted once per instance, the drawn analog blocks take 52,151 um2, without
+Counted once per instance, the drawn analog blocks take 45,657 um2, without
 the calibration logic. Every NMOS that mirrors the bias current is fingers
 of one unit, 4 um by 1 um, and every ratio a finger count (the diode 3, each
 leg 1, the tail 18, the stage-2 sink 120, the latch tail 3), so the kit's

@@ -10,7 +10,7 @@ the inputs are tied to vcm, a sampling latch reads the sign of the output, and
 a successive-approximation search in 1.2 V logic sets a 6-bit current DAC at
 the first stage's mirror nodes within 64 cycles of a 10 MHz clock.
 
-The figures below come from the signoff run of commit bd7aaba on 2026-12-26 and from the records
+The figures below come from the signoff run of commit eee0ecb on 2026-12-26 and from the records
 named beside each table. Every analog block (the op-amp core with both stages,
 Cc, Rz and the trim DAC, the bias mirror, the feedback network, the input
 switches, the sampling latch and both level shifters) is simulated from its
@@ -42,7 +42,7 @@ routed block as the kit's transistors.
 | avdd | 3.0 V | 3.3 V | 3.6 V |
 | dvdd | 1.08 V | 1.2 V | 1.32 V |
 | temperature | -20 C | 27 C | 85 C |
-| input common mode | 0.9164 V | 1.6 V | 2.87 V |
+| input common mode | 0.9126 V | 1.6 V | 2.87 V |
 | output swing | 0.8 V | | 2.4 V |
 | load | | 2 pF and the feedback network | |
 
@@ -64,7 +64,7 @@ analog blocks through a level shifter. In power-down a series switch opens
 the ibias pin ahead of the bias diode and its filter, nbias is held at vss,
 pbias and pcas at avdd, and a PMOS in stage 2 holds out1 at avdd, so that
 the output device is off and the output rests at vcm through the feedback
-network (2.958 mV from vcm at tt, wake bench). Then the clock stops at the
+network (2.784 mV from vcm at tt, wake bench). Then the clock stops at the
 kit's integrated clock gate (sg13g2_lgcp_1), so that the logic draws only
 leakage and the clock gate's own input stage. A reset held low with pd high
 is a biased state: the analog powers down again on the release. The current
@@ -76,7 +76,7 @@ signoff/pending with three attempts.
 **Wake.** pd falling opens the clock gate without a clock (its latch is the
 first synchroniser stage), and the analog power-down falls three cycles
 later. After done, the code and done are kept and no calibration runs: the
-output is back within 0.78 mV of its value before power-down 1.094 us after
+output is back within 0.78 mV of its value before power-down 1.036 us after
 pd falls at tt (wake bench). On the way, the output swings once towards
 0.8 V for about 100 ns while stage 2's sink returns before stage 1. A search
 that pd interrupted, and a reset released in power-down, restart from
@@ -94,59 +94,59 @@ Worst is the run nearest the limit, over corners and mismatch seeds.
 | row | limit | worst | at | typical (tt) | least | greatest | netlist |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | open-loop sign, +1 where the + input raises the output | >= 1  | 1 | tt | 1 | 1 | 1 | extracted blocks |
-| open-loop DC gain into 2 pF and the feedback network | >= 70 dB | 76.57 | ff | 77.05 | 76.57 | 77.09 | extracted blocks |
-| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 20.56 | ss | 21.04 | 20.56 | 21.06 | extracted blocks |
-| phase margin of the gain-of-two loop | >= 55 deg | 61.78 | ff | 62.98 | 61.78 | 64.22 | extracted blocks |
-| THD at 1.6 Vpp output and 100 kHz | <= -60 dBc | -75.56 | ss | -76.18 | -76.64 | -75.56 | extracted blocks |
-| THD at 1.6 Vpp output and 100 kHz, stretch | <= -70 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted blocks |
-| input offset after calibration, magnitude, every seed | >= -0.6 and <= 0.6 mV | 0.2119 | tt sample 3 | -0.1831 to 0.2119 | -0.1943 | 0.2119 | extracted blocks |
-| spread of the input offset before trim (stretch) | none  | 0.938 | tt, sigma of 10 samples | 0.938 | 0.9338 | 0.9445 | extracted blocks |
-| smaller of the two trim excursions from mid-scale | >= 15 mV | 16.91 | ss | 17.84 | 16.91 | 19.27 | extracted blocks |
+| open-loop DC gain into 2 pF and the feedback network | >= 70 dB | 76.41 | ff | 76.84 | 76.41 | 76.84 | extracted blocks |
+| open-loop unity-gain frequency into 2 pF and the feedback network | >= 10 MHz | 22.62 | ff | 23.08 | 22.62 | 23.18 | extracted blocks |
+| phase margin of the gain-of-two loop | >= 55 deg | 67.57 | ff | 70.05 | 67.57 | 72.47 | extracted blocks |
+| THD at 1.6 Vpp output and 100 kHz | <= -60 dBc | -75.26 | ss | -75.98 | -76.53 | -75.26 | extracted blocks |
+| THD at 1.6 Vpp output and 100 kHz, stretch | <= -70 dBc | -75.98 | tt | -75.98 | -75.98 | -75.98 | extracted blocks |
+| input offset after calibration, magnitude, every seed | >= -0.6 and <= 0.6 mV | -0.3245 | ff sample 6 | -0.2901 to 0.08526 | -0.3245 | 0.2382 | extracted blocks |
+| spread of the input offset before trim (stretch) | none  | 1.16 | tt, sigma of 10 samples | 1.16 | 1.158 | 1.162 | extracted blocks |
+| smaller of the two trim excursions from mid-scale | >= 15 mV | 16.61 | ss | 18.02 | 16.61 | 19.97 | extracted blocks |
 | clock cycles from reset release until the code is fixed | <= 64  | 63 | tt | 63 | 63 | 63 | extracted blocks |
-| input noise at 100 kHz, referred to the column source | <= 30 nV/rtHz | 24.82 | ff | 23.07 | 21.66 | 24.82 | extracted blocks |
-| power from every supply and the bias input | <= 3 mW | 1.729 | tt | 1.729 | 1.729 | 1.729 | extracted blocks |
-| lowest input common mode, at 3.0 V and -20 C | <= 1.2 V | 0.9164 | ss temp=-20 vdd=3.0 | 0.8674 | 0.8163 | 0.9164 | extracted blocks |
+| input noise at 100 kHz, referred to the column source | <= 30 nV/rtHz | 24.81 | ff | 23.07 | 21.67 | 24.81 | extracted blocks |
+| power from every supply and the bias input | <= 3 mW | 1.741 | tt | 1.741 | 1.741 | 1.741 | extracted blocks |
+| lowest input common mode, at 3.0 V and -20 C | <= 1.2 V | 0.9126 | ss temp=-20 vdd=3.0 | 0.8637 | 0.8126 | 0.9126 | extracted blocks |
 | highest input common mode, at 3.0 V and -20 C | >= 2.0 V | 2.87 | ss temp=-20 vdd=3.0 | 2.885 | 2.87 | 2.895 | extracted blocks |
-| whole macro, calibration then 1.6 Vpp at 100 kHz | <= -60 dBc | -76.18 | tt | -76.18 | -76.18 | -76.18 | extracted blocks |
-| whole macro, calibration then 1.6 Vpp at 100 kHz, every corner | <= -60 dBc | -75.55 | ss | -76.18 | -76.64 | -75.55 | extracted blocks |
-| model THD against the transistors, same corner | <= 4 dB | 0.1008 | ss | 0.07086 | 0.005368 | 0.1008 | model, fitted from the extracted blocks |
-| SFDR of the model over a 4096-point coherent record (stretch) | >= 72 dB | 76.14 | tt | 76.14 | 76.14 | 76.14 | model, fitted from the extracted blocks |
+| whole macro, calibration then 1.6 Vpp at 100 kHz | <= -60 dBc | -75.97 | tt | -75.97 | -75.97 | -75.97 | extracted blocks |
+| whole macro, calibration then 1.6 Vpp at 100 kHz, every corner | <= -60 dBc | -75.26 | ss | -75.97 | -76.53 | -75.26 | extracted blocks |
+| model THD against the transistors, same corner | <= 4 dB | 0.2607 | ss | 0.2169 | 0.1331 | 0.2607 | model, fitted from the extracted blocks |
+| SFDR of the model over a 4096-point coherent record (stretch) | >= 72 dB | 75.8 | tt | 75.8 | 75.8 | 75.8 | model, fitted from the extracted blocks |
 | failed checks of the self-checking logic bench | <= 0  | 0 | no corner (Icarus) | 0 | 0 | 0 | RTL in Icarus |
 | outputs unknown after reset | <= 0  | 0 | no corner (Icarus) | 0 | 0 | 0 | RTL in Icarus |
 | worst setup slack of the routed logic, slow and fast corners | >= 0 ns | 77.84 | slow and fast | 77.84 | 77.84 | 77.84 | routed logic |
 | worst hold slack of the routed logic, slow and fast corners | >= 0 ns | 0.0974 | slow and fast | 0.0974 | 0.0974 | 0.0974 | routed logic |
 | violations left after detailed routing | <= 0  | 0 | no corner (one layout) | 0 | 0 | 0 | routed logic |
-| current from avdd, dvdd and the ibias mirror in power-down, logic as transistors, clk running at 10 MHz | <= 1 uA | 2.78 | ff | 0.2317 | 0.1116 | 2.78 | extracted blocks, logic as routed transistors |
-| current from avdd and the ibias mirror 3 us after the op-amp fixture (op-amp, bias, divider, switches and latch) enters power-down from the normal mode; the analog share of the power-down current | <= 1 uA | 0.004344 | ff | 0.002211 | 0.002026 | 0.004344 | extracted blocks |
-| pd falling after done to the output within 0.78 mV of its value before power-down, column held at 2.0 V, one calibration a corner | <= 5 us | 1.214 | ss | 1.094 | 0.6489 | 1.214 | extracted blocks |
-| difference between the code at the end of the wake and the code that calibration kept before power-down | <= 0  | 0 | tt | 0 | 0 | 0 | extracted blocks |
-| done high at the end of the wake, 1 when it is; no new calibration after a wake | >= 1  | 1 | tt | 1 | 1 | 1 | extracted blocks |
 | rounding move over one code step; both shift the offset the same way | >= 0.35 and <= 0.65  | 0.4907 | ss | 0.4913 | 0.4907 | 0.4921 | extracted blocks |
-| time that S_cn is closed before S_fb opens, at the switch gates, every decide edge | >= 50 ns | 101.5 | ff sample 4 | 101.8 | 101.5 | 102.8 | extracted blocks |
+| time that S_cn is closed before S_fb opens, at the switch gates, every decide edge | >= 50 ns | 101.5 | ff sample 6 | 101.8 | 101.5 | 102.8 | extracted blocks |
 | sampling latch offset with kickback at the operating point, out near vcm | >= -0.5 and <= 0.5 mV | 0.128 | ff | 0.109 | 0.071 | 0.128 | extracted blocks |
-| largest vcm excursion in the 20 ns after a strobe edge | <= 5 mV | 1.837 | ff | 1.103 | 0.587 | 1.837 | extracted blocks |
+| largest vcm excursion in the 20 ns after a strobe edge | <= 5 mV | 1.839 | ff | 1.105 | 0.589 | 1.839 | extracted blocks |
 | output amplitude of the THD bench; the THD rows stand for 1.6 Vpp out, a gain of two within 2.5 % | >= 1.56 and <= 1.64 Vpp | 1.595 | ff | 1.596 | 1.595 | 1.596 | extracted blocks |
 | output amplitude of the whole macro after calibration; the THD rows stand for 1.6 Vpp out, a gain of two within 2.5 % | >= 1.56 and <= 1.64 Vpp | 1.595 | ff | 1.596 | 1.595 | 1.596 | extracted blocks |
-| smallest VSD of the trim DAC's cascodes and the bias reference's cascode at codes 0, 32, 33 and 63; their saturation voltage is at most 0.16 V | >= 0.25 V | 0.339 | ff | 0.4791 | 0.339 | 0.5982 | extracted blocks |
-| smallest VSD of the trim DAC's unit sources and the bias reference's source at codes 0, 32, 33 and 63; their saturation voltage is at most 0.19 V | >= 0.25 V | 0.3013 | ss | 0.3285 | 0.3013 | 0.3618 | extracted blocks |
-| farthest point of any N+ area outside a well from its nearest substrate tie (LU.b), every drawn block | <= 20 um | 8.275 | no corner (one layout) | 8.275 | 8.275 | 8.275 | drawn blocks (GDS) |
+| smallest VSD of the trim DAC's cascodes and the bias reference's cascode at codes 0, 32, 33 and 63; their saturation voltage is at most 0.16 V | >= 0.25 V | 0.315 | ff | 0.4612 | 0.315 | 0.5856 | extracted blocks |
+| smallest VSD of the trim DAC's unit sources and the bias reference's source at codes 0, 32, 33 and 63; their saturation voltage is at most 0.19 V | >= 0.25 V | 0.3142 | ss | 0.3463 | 0.3142 | 0.3853 | extracted blocks |
+| farthest point of any N+ area outside a well from its nearest substrate tie (LU.b), every drawn block | <= 20 um | 11.9 | no corner (one layout) | 11.9 | 11.9 | 11.9 | drawn blocks (GDS) |
 | spaces beside wide metal below the rule for their layer, width and run, every drawn block | <= 0  | 0 | no corner (one layout) | 0 | 0 | 0 | drawn blocks (GDS) |
 | smallest space beside wide metal less the space that its rule requires, every drawn block | >= 0 um | 0.06 | no corner (one layout) | 0.06 | 0.06 | 0.06 | drawn blocks (GDS) |
 | codes between the kept code and the nearest, offset 0.3 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted blocks |
 | codes between the kept code and the nearest, offset 0.7 steps above code 31 at the mid-scale carry, through the model | >= 0 and <= 0  | 0 | tt | 0 | 0 | 0 | model, fitted from the extracted blocks |
-| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 0.8 V meets out at 2.4 V through 100 Ohm; the later of the two | <= 250 ns | 67.01 | ff | 65.76 | 63.5 | 67.01 | extracted blocks |
-| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 2.4 V meets out at 0.8 V through 100 Ohm; the later of the two | <= 250 ns | 80.49 | ss | 79.85 | 79.85 | 80.49 | extracted blocks |
+| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 0.8 V meets out at 2.4 V through 100 Ohm; the later of the two | <= 250 ns | 45.67 | ss | 42.03 | 39.93 | 45.67 | extracted blocks |
+| output and 2 pF top plate within 0.78 mV of final, after the capacitor held at 2.4 V meets out at 0.8 V through 100 Ohm; the later of the two | <= 250 ns | 72.01 | ff | 55.29 | 55.29 | 72.01 | extracted blocks |
 | closed-loop DC gain from the settled outputs with the column at 2.0 and 1.2 V, both taken against vcm at the pin, as the converter's full scale sees it | >= 1.99 and <= 2.01  | 1.999 | ff | 1.999 | 1.999 | 1.999 | extracted blocks |
-| rising slew rate, 0.8 to 2.4 V at the output into 2 pF, average slope from 20 % to 80 % of the step | >= 10 V/us | 20.32 | ss | 22.45 | 20.32 | 24.76 | extracted blocks |
-| falling slew rate, 2.4 to 0.8 V at the output into 2 pF, average slope from 80 % to 20 % of the step | >= 10 V/us | 12.98 | ss | 14.3 | 12.98 | 15.91 | extracted blocks |
-| avdd rejection at 100 kHz in the gain-of-two loop, referred to the input | >= 40 dB | 47.31 | ss | 47.6 | 47.31 | 47.73 | extracted blocks |
-| common-mode rejection at 100 kHz, open loop, from the voltages at both op-amp inputs | >= 60 dB | 92.62 | ff | 94.54 | 92.62 | 96.5 | extracted blocks |
-| input offset at -20 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | 0.2121 | tt sample 6 | -0.1718 to 0.2121 | -0.1718 | 0.2121 | extracted blocks |
-| input offset at 85 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | 0.3562 | tt sample 3 | -0.1934 to 0.3562 | -0.1934 | 0.3562 | extracted blocks |
-| offset at 27 C read again after both temperatures and a reset, less the first reading; the search and the temperatures saw one set of draws | >= -0.01 and <= 0.01 mV | 2.064e-07 | tt sample 4 | -6.456e-8 to 2.064e-7 | -6.456e-08 | 2.064e-07 | extracted blocks |
-| fall of the bias diode's gate voltage from -20 to 85 C at 10 uA, which shows that both readings ran at their temperature | >= 30 mV | 67.42 | tt sample 4 | 67.42 to 67.49 | 67.42 | 67.49 | extracted blocks |
-| unity-gain frequency of the fitted model's open loop into 2 pF and the feedback network | >= 16 MHz | 20.69 | ss | 21.21 | 20.69 | 21.31 | model, fitted from the extracted blocks |
+| rising slew rate, 0.8 to 2.4 V at the output into 2 pF, average slope from 20 % to 80 % of the step | >= 10 V/us | 19.51 | ss | 21.55 | 19.51 | 23.79 | extracted blocks |
+| falling slew rate, 2.4 to 0.8 V at the output into 2 pF, average slope from 80 % to 20 % of the step | >= 10 V/us | 13.82 | ss | 15.29 | 13.82 | 17.07 | extracted blocks |
+| avdd rejection at 100 kHz in the gain-of-two loop, referred to the input | >= 40 dB | 47.36 | ss | 47.66 | 47.36 | 47.8 | extracted blocks |
+| common-mode rejection at 100 kHz, open loop, from the voltages at both op-amp inputs | >= 60 dB | 92.51 | ff | 93.78 | 92.51 | 94.81 | extracted blocks |
+| input offset at -20 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | 0.269 | tt sample 2 | -0.2676 to 0.269 | -0.2676 | 0.269 | extracted blocks |
+| input offset at 85 C with the code trimmed at 27 C, same mismatch sample | >= -0.6 and <= 0.6 mV | -0.367 | tt sample 2 | -0.367 to 0.1202 | -0.367 | 0.1202 | extracted blocks |
+| offset at 27 C read again after both temperatures and a reset, less the first reading; the search and the temperatures saw one set of draws | >= -0.01 and <= 0.01 mV | 3.994e-07 | tt sample 6 | -1.389e-7 to 3.994e-7 | -1.389e-07 | 3.994e-07 | extracted blocks |
+| fall of the bias diode's gate voltage from -20 to 85 C at 10 uA, which shows that both readings ran at their temperature | >= 30 mV | 65.35 | tt sample 9 | 65.35 to 65.44 | 65.35 | 65.44 | extracted blocks |
+| unity-gain frequency of the fitted model's open loop into 2 pF and the feedback network | >= 16 MHz | 23.12 | ff | 23.53 | 23.12 | 23.62 | model, fitted from the extracted blocks |
 | largest change of the output from the first period of the THD record to the second, a tenth of a -60 dBc harmonic | <= 0.08 mV | 0.01347 | ss | 0.01345 | 0.01344 | 0.01347 | extracted blocks |
+| current from avdd, dvdd and the ibias mirror in power-down, logic as transistors, clk running at 10 MHz | <= 1 uA | 2.78 | ff | 0.2327 | 0.1143 | 2.78 | extracted blocks, logic as routed transistors |
+| current from avdd and the ibias mirror 3 us after the op-amp fixture (op-amp, bias, divider, switches and latch) enters power-down from the normal mode; the analog share of the power-down current | <= 1 uA | 0.00437 | ff | 0.002216 | 0.001988 | 0.00437 | extracted blocks |
+| pd falling after done to the output within 0.78 mV of its value before power-down, column held at 2.0 V, one calibration a corner | <= 5 us | 1.156 | ss | 1.036 | 0.895 | 1.156 | extracted blocks |
+| difference between the code at the end of the wake and the code that calibration kept before power-down | <= 0  | 0 | tt | 0 | 0 | 0 | extracted blocks |
+| done high at the end of the wake, 1 when it is; no new calibration after a wake | >= 1  | 1 | tt | 1 | 1 | 1 | extracted blocks |
 
 
 The noise row is referred to the column source, so it holds the 10 kOhm source
@@ -159,7 +159,7 @@ The SAR converter's sampling capacitor, the specification's 2 pF, meets out
 through 100 Ohm at the start of each acquisition while it still holds the
 far end of the range: 0.8 V when the output sits at 2.4 V, and the reverse.
 The output and the capacitor are within 0.78 mV (half an LSB of 1.6 V in 10
-bits) of their final value 65.76 ns (rising) and 79.85 ns
+bits) of their final value 42.03 ns (rising) and 55.29 ns
 (falling) after the kick at tt, against a 1 MS/s converter's 250 ns
 acquisition (kick bench, extracted blocks):
 
@@ -173,9 +173,9 @@ inputs, both without mismatch):
 
 | corner | settling after the kick, rising (ns) | falling (ns) | slew rate, rising (V/us) | falling (V/us) | PSRR at 100 kHz (dB) | at 10 Hz (dB) | CMRR at 100 kHz (dB) | at 10 Hz (dB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 65.76 | 79.85 | 22.45 | 14.3 | 47.6 | 85.58 | 94.54 | 97.15 |
-| ss | 63.5 | 80.49 | 20.32 | 12.98 | 47.31 | 83.25 | 96.5 | 100.8 |
-| ff | 67.01 | 80.26 | 24.76 | 15.91 | 47.73 | 87.53 | 92.62 | 94.43 |
+| tt | 42.03 | 55.29 | 21.55 | 15.29 | 47.66 | 85.42 | 93.78 | 95.96 |
+| ss | 45.67 | 63.87 | 19.51 | 13.82 | 47.36 | 83.19 | 94.81 | 97.54 |
+| ff | 39.93 | 72.01 | 23.79 | 17.07 | 47.8 | 87.27 | 92.51 | 94.27 |
 
 
 Supply and common-mode rejection against frequency at tt (rejection bench,
@@ -191,16 +191,16 @@ bench, extracted blocks):
 
 | seed | code | -20 C (mV) | 27 C (mV) | 85 C (mV) |
 | --- | --- | --- | --- | --- |
-| 1 | 31 | 0.08166 | 0.07924 | 0.06634 |
-| 2 | 31 | -0.0105 | 0.008374 | 0.01779 |
-| 3 | 35 | 0.126 | 0.2119 | 0.3562 |
-| 4 | 31 | -0.1718 | -0.1831 | -0.1934 |
-| 5 | 33 | -0.1045 | -0.0705 | -0.01282 |
-| 6 | 30 | 0.2121 | 0.2039 | 0.1753 |
-| 7 | 29 | 0.007065 | -0.06224 | -0.1732 |
-| 8 | 31 | 0.007882 | 0.00342 | -0.0069 |
-| 9 | 30 | 0.1127 | 0.08311 | 0.03028 |
-| 10 | 32 | -0.05896 | -0.05138 | -0.03538 |
+| 1 | 31 | 0.06727 | 0.04685 | 0.01876 |
+| 2 | 25 | 0.269 | 0.01159 | -0.367 |
+| 3 | 32 | 0.06409 | 0.08526 | 0.1202 |
+| 4 | 30 | 0.02144 | -0.03851 | -0.1268 |
+| 5 | 29 | -0.01268 | -0.1159 | -0.2718 |
+| 6 | 31 | -0.2676 | -0.2901 | -0.3276 |
+| 7 | 32 | -0.2093 | -0.1736 | -0.127 |
+| 8 | 30 | 0.03124 | -0.04224 | -0.148 |
+| 9 | 32 | -0.06102 | -0.03919 | -0.001401 |
+| 10 | 31 | -0.2027 | -0.2089 | -0.2219 |
 
 
 ## Curves
@@ -208,6 +208,17 @@ bench, extracted blocks):
 Open-loop gain and phase at tt, ss and ff (openloop bench, extracted blocks):
 
 ![open-loop gain and phase](datasheet_bode.png)
+
+The sign-off's extraction leaves the capacitance of each rppd resistor's
+body on a node of its own, which loads neither end. With that capacitance
+split onto each resistor's two ends, the loop and thd benches at tt give
+(make rppd-split at a3a4bda on 2026-12-26, tt with every block extracted):
+
+| figure at tt | as signed off | body capacitance split onto the ends | change |
+| --- | --- | --- | --- |
+| phase margin (deg) | 70.05 | 68.76 | -1.29 |
+| THD (dBc) | -75.98 | -75.97 | 0.0004 |
+
 
 Output spectrum at tt, 1.6 Vpp at 100 kHz, from the coherent record of the
 thd bench (extracted blocks):
@@ -230,21 +241,43 @@ tail leaves saturation, and the high edge, where the gain falls 6 dB
 
 ![input range](datasheet_range.png)
 
+## Operating point
+
+Every NMOS that sinks a bias current is a whole number of unit fingers, 4 um
+by 1 um, the finger of the bias mirror's diode, which carries 10 uA in three
+of them. By design the tail carries 60 uA, the stage-2 sink 400 uA and the
+latch preamplifier's tail 10 uA. Their currents below are read from the
+schematic's devices at the operating point of the op-amp in gain of two at
+mid-scale code. The last column is the avdd current of the same operating
+point on the extracted blocks (op-amp, bias mirror, feedback network, input
+switches and latch), without the 10 uA that the bench feeds into ibias.
+Figures from make records at 312d851 on 2026-12-26, schematic:
+
+| corner | tail, M5 (uA) | stage 2, M6 (uA) | latch tail, M3 (uA) | avdd, extracted (uA) |
+| --- | --- | --- | --- | --- |
+| tt | 60.12 | 440.1 | 10.06 | 518.1 |
+| ss | 58.95 | 439.6 | 9.868 | 516 |
+| ff | 61.25 | 440.1 | 10.25 | 519.6 |
+
+
+The stage-2 device carries more than the sink's 400 uA because the sink's
+drain sits at the 1.6 V output, against 0.7 V on the diode.
+
 ## First stage sizing
 
 The first stage is sized in this order: the unity-gain frequency into the load
 gives gm1, the current budget gives gm/ID and W/L, and L is the larger of the
 length for gain and the length that keeps the pair's flicker noise low at
 100 kHz. The pair is 80 um by 1.2 um a side at 30 uA. Figures from
-make records at e9530ab on 2026-12-26, schematic:
+make records at 312d851 on 2026-12-26, schematic:
 
 | step | unit | tt | ss | ff | note |
 | --- | --- | --- | --- | --- | --- |
-| gm1 | mS | 0.471 | 0.495 | 0.436 | from the unity-gain frequency into the load |
-| pair current | uA | 29.95 | 29.39 | 30.49 | half the tail |
-| gm/ID | S/A | 15.73 | 16.84 | 14.3 | from gm1 and the current |
-| pair gds | uS | 3.143 | 3.516 | 2.814 | with L for gain |
-| mirror gds | uS | 0.3554 | 0.3349 | 0.3966 |  |
+| gm1 | mS | 0.4712 | 0.4949 | 0.4364 | from the unity-gain frequency into the load |
+| pair current | uA | 29.96 | 29.38 | 30.53 | half the tail |
+| gm/ID | S/A | 15.72 | 16.84 | 14.29 | from gm1 and the current |
+| pair gds | uS | 3.144 | 3.516 | 2.817 | with L for gain |
+| mirror gds | uS | 0.3549 | 0.3354 | 0.3945 |  |
 | A1 = gm1/(gds2 + gds4) | dB | 42.58 | 42.18 | 42.66 | hand |
 | A1 hand over simulated |  | 1 | 1 | 1.001 | simulated at 10 Hz |
 
@@ -253,19 +286,21 @@ make records at e9530ab on 2026-12-26, schematic:
 
 Every analog block is drawn by one Magic script of its own from the devices
 of its schematic, passes the kit's DRC deck, matches its schematic in netgen
-and is extracted with its wiring capacitance. The core holds the trim DAC (a
-common-centroid array of units in a ring of dummies), stage 1 (a
-common-centroid pair with dummies at both ends and an interdigitated mirror)
-and stage 2 (the output device, Cc as four cap_cmim units and Rz). The
+and is extracted with its wiring capacitance. The core holds, west to east in one
+row on its vss rail, stage 1 (a common-centroid pair with dummies at both
+ends, an interdigitated mirror and the tail in unit fingers), the trim DAC (a
+common-centroid array of units in a ring of dummies) and stage 2 (the sink,
+Cc as four cap_cmim units with Rz beside them, and the output device, in one
+column). Its inputs are on the west edge, out on the east edge, and the bias
+and DAC gate lines on the south edge. The
 feedback network's eight 5 kOhm units lie in one row with a dummy at each
 end, R2 and R1 interleaved common-centroid (A B B A A B B A). Each input
 switch has its NMOS and PMOS side by side, with a and b on alternate strips
 so that each side gets the same diffusion.
-The bias mirror's NMOS diode and legs share one row with dummies, each leg
-at its schematic finger width on either side of the diode: drawn as equal
-interdigitated units they moved nbias, because the kit's threshold follows
-the finger width. Its cascoded PMOS pair is crossed over two rows, and the
-filter capacitor sits beside nbias. The sampling latch has its preamplifier
+The bias mirror's NMOS diode, its two legs and the power-down device on
+nbias are unit fingers interdigitated in one row between dummies, and its
+cascoded PMOS pair is crossed over two rows with a dummy at each outer end
+of the source device's rows. The filter capacitor sits beside nbias. The sampling latch has its preamplifier
 pair common-centroid with dummies, its 200 kOhm loads as interleaved series
 units, and its StrongARM and SR latch mirrored about the axis on which the
 clock rises. Each block also meets a row of its own on its extraction alone,
@@ -274,17 +309,24 @@ mismatch seeds for the divider):
 
 | block | instances | area (um2) | own row | limit | worst | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
-| ota_core | 1 | 34703 | open-loop DC gain of the extracted core, loaded as in the macro | >= 70 dB | 76.57 | PASS |
-| bias_mirror | 1 | 5180 | smaller VSD of a replica trim DAC unit source and its cascode, biased from pbias and pcas, drain at the first stage's mirror node | >= 0.25 V | 0.3021 | PASS |
+| ota_core | 1 | 26716 | open-loop DC gain of the extracted core, loaded as in the macro | >= 70 dB | 76.41 | PASS |
+| bias_mirror | 1 | 6711 | smaller VSD of a replica trim DAC unit source and its cascode, biased from pbias and pcas, drain at the first stage's mirror node | >= 0.25 V | 0.3149 | PASS |
 | feedback_network | 1 | 1764 | error of the tap's share of out minus vcm against one half, out at 2.4 V and vcm at 1.6 V | >= -0.2 and <= 0.2 % | -0.08116 | PASS |
 | input_switch | 4 | 166 | largest on-resistance over a signal of 1.2 to 2.0 V, on at avdd and onb at vss | <= 1000 Ohm | 536.7 | PASS |
-| sampling_latch | 1 | 5221 | offset with kickback at the operating point, out near vcm, on the extracted latch | >= -0.5 and <= 0.5 mV | 0.128 | PASS |
+| sampling_latch | 1 | 5183 | offset with kickback at the operating point, out near vcm, on the extracted latch | >= -0.5 and <= 0.5 mV | 0.128 | PASS |
 | level_up | 13 | 352 | slowest edge of either level_up output, 50 % to 50 %, from the kit buffer's output | <= 10 ns | 3.251 | PASS |
 | level_down | 1 | 44 | slower edge of level_down, 50 % of avdd at its input to 50 % of dvdd at its output | <= 10 ns | 0.7879 | PASS |
 
 
+The sampling latch's own row has no mismatch. Over 20 mismatch seeds at
+tt, on the latch's extraction with its kickback (make latch-mc at a3a4bda on 2026-12-26, 20 seeds at tt), its
+offset has a sample standard deviation of 1.481 mV and a worst of
+3.148 mV, against a budget of 2 mV sigma. Referred to the op-amp's
+input, the offset is divided by the decide window's integration gain of
+at least 50.
+
 The drawn analog area of the macro, each block counted once per instance,
-is 52151 um2, without the calibration logic.
+is 45657 um2, without the calibration logic.
 
 ![drawn core](ota_core.png)
 
@@ -304,16 +346,16 @@ lengths of 0.45 um (NMOS) and 0.4 um (PMOS) for their on-resistance.
 ## Crossings
 
 The block benches also ran once at crossings of the ranges beyond the three
-corners (make crossings at 2d5f826 on 2026-12-26, every block extracted), and every row was met. The
+corners (make crossings at 084df01 on 2026-12-26, every block extracted), and every row was met. The
 crossings are listed in the records of long runs; the inputrange bench runs at
 3.0 V and -20 C at each, and the shifters bench alone runs at ss_wide:
 
 | crossing | DC gain (dB) | UGF (MHz) | PM (deg) | noise (nV/rtHz) | THD (dBc) | trim range (mV) | ICM low (V) | ICM high (V) | latch offset (mV) | shifter delay (ns) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_hot | 76.53 | 16.91 | 65.94 | 26.42 | -74.88 | 18.97 | 0.9164 | 2.87 | 0.091 | 3.347 |
-| ff_low | 75.97 | 20.94 | 61.65 | 24.95 | -76.85 | 18.42 | 0.8163 | 2.895 | 0.088 | 1.92 |
-| ff_cold | 77.34 | 25.72 | 59.67 | 20.35 | -77.59 | 17.36 | 0.8163 | 2.895 | 0.087 | 1.39 |
-| ss_bcs | 76.5 | 24.17 | 60.88 | 21.02 | -77.15 | 16.91 | 0.9164 | 2.87 | 0.071 | 3.251 |
-| ff_wcs | 77.23 | 17.92 | 65.03 | 25.6 | -75.06 | 19.27 | 0.8163 | 2.895 | 0.128 | 1.727 |
+| ss_hot | 76.36 | 18.42 | 73.08 | 26.42 | -74.76 | 19.74 | 0.9126 | 2.87 | 0.091 | 3.347 |
+| ff_low | 75.81 | 22.48 | 67.39 | 24.94 | -76.76 | 19.09 | 0.8126 | 2.895 | 0.088 | 1.92 |
+| ff_cold | 77.07 | 28.3 | 66.39 | 20.35 | -77.31 | 17 | 0.8126 | 2.895 | 0.087 | 1.39 |
+| ss_bcs | 76.24 | 26.34 | 67.33 | 21.02 | -76.84 | 16.61 | 0.9126 | 2.87 | 0.071 | 3.251 |
+| ff_wcs | 77.06 | 19.72 | 72.5 | 25.6 | -74.96 | 19.97 | 0.8126 | 2.895 | 0.128 | 1.727 |
 | ss_wide |  |  |  |  |  |  |  |  |  | 3.164 |
 
