@@ -122,7 +122,7 @@ and the feedback divider as well as the op-amp. The op-amp's own share is 13.0
 to 15.2 nV/rtHz over ss, tt and ff (`make records`, schematic, in
 `doc/long_runs.rst`). Rows marked "project" are the project's own.
 
-The power-down current is met at tt (0.232 uA) and ss (0.112 uA) and missed
+The power-down current is met at tt (0.233 uA) and ss (0.114 uA) and missed
 at ff and 85 C (2.780 uA against 1 uA), where the routed logic's leakage at
 1.32 V alone passes the row: its 33 flops leak 0.69 uA and the hold delay
 cells 0.82 uA there, while the analog blocks and the bias mirror draw a few
