@@ -173,6 +173,10 @@ with its inputs on the west edge, out on the east edge and the bias and DAC
 gate lines on the south edge, and out couples 4.02 fF to nbias and nothing to
 pbias or pcas in its extraction (`make pex`).
 
+The pictures below are drawn by `make layout-png` from the GDS that the
+layout scripts of commit eee0ecb write: the core (242.1 by 110.35 um, stage 1
+west, the trim DAC in the middle, stage 2 east), then the leaves.
+
 ![drawn ota_core](doc/ota_core.png)
 
 ![drawn leaves](doc/leaves.png)

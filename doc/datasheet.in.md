@@ -228,6 +228,10 @@ at least 50.
 The drawn analog area of the macro, each block counted once per instance,
 is @TOTAL_AREA@ um2, without the calibration logic.
 
+The pictures below are drawn by `make layout-png` from the GDS that the
+layout scripts of commit eee0ecb write: the core (242.1 by 110.35 um, stage 1
+west, the trim DAC in the middle, stage 2 east), then the leaves.
+
 ![drawn core](ota_core.png)
 
 ![drawn leaves](leaves.png)
