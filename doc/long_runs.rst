@@ -7,45 +7,44 @@ command, the commit and the netlists that it ran.
 Offset before and after trim
 ----------------------------
 
-``make cal-mc SEEDS=20 CORNER=tt`` at commit e9530ab on 2026-12-26, with
-every analog block and the kit's buffers extracted (capacitance); 360 s wall
-on eight threads. Each seed is one mismatch sample of the whole macro:
-start-up calibration in ngspice with cal_sar in d_cosim. Before is the offset
-at mid-scale, after is the offset at the kept code, both read by the
-calibrate bench. The table is doc/records/cal_mc_tt.txt, which the datasheet
-plots.
+``make cal-mc SEEDS=20 CORNER=tt`` at commit 7b9af93 on 2026-12-26, on the
+compact core with its mirrors at one unit, with every analog block and the
+kit's buffers extracted (capacitance), on eight threads. Each seed is one
+mismatch sample of the whole macro: start-up calibration in ngspice with
+cal_sar in d_cosim. Before is the offset at mid-scale, after is the offset at
+the kept code, both read by the calibrate bench. The table is
+doc/records/cal_mc_tt.txt, which the datasheet plots.
 
 .. code-block:: text
 
    run                       before_mv   after_mv   cycles
-   tt_sample_1                   2.166     -0.177       63
-   tt_sample_2                   0.665      0.143       63
-   tt_sample_3                   0.460     -0.103       63
-   tt_sample_4                   1.202      0.124       63
-   tt_sample_5                   0.811      0.143       63
-   tt_sample_6                   1.002     -0.022       63
-   tt_sample_7                  -1.781     -0.085       63
-   tt_sample_8                   0.421     -0.131       63
-   tt_sample_9                  -0.436      0.155       63
-   tt_sample_10                 -0.861     -0.295       63
-   tt_sample_11                  0.165      0.165       63
-   tt_sample_12                  0.543     -0.060       63
-   tt_sample_13                 -0.040     -0.040       63
-   tt_sample_14                  2.129      0.175       63
-   tt_sample_15                  0.528     -0.023       63
-   tt_sample_16                  0.259      0.259       63
-   tt_sample_17                  0.835      0.146       63
-   tt_sample_18                 -0.067     -0.067       63
-   tt_sample_19                  1.290      0.105       63
-   tt_sample_20                 -0.011     -0.011       63
+   tt_sample_1                   0.628      0.047       63
+   tt_sample_2                   3.778      0.012       63
+   tt_sample_3                   0.085      0.085       63
+   tt_sample_4                   1.081     -0.039       63
+   tt_sample_5                   1.533     -0.116       63
+   tt_sample_6                   0.355     -0.290       63
+   tt_sample_7                  -0.174     -0.174       63
+   tt_sample_8                   1.099     -0.042       63
+   tt_sample_9                  -0.039     -0.039       63
+   tt_sample_10                  0.354     -0.209       63
+   tt_sample_11                 -0.310      0.235       63
+   tt_sample_12                  0.731      0.235       63
+   tt_sample_13                  0.570      0.000       63
+   tt_sample_14                  0.459     -0.080       63
+   tt_sample_15                 -0.223     -0.223       63
+   tt_sample_16                  0.067      0.067       63
+   tt_sample_17                  3.117      0.155       63
+   tt_sample_18                  0.372     -0.235       63
+   tt_sample_19                 -0.171     -0.171       63
+   tt_sample_20                  2.396      0.118       63
 
 Every seed met the trimmed-offset limit of +/-0.6 mV, with a worst of
--0.295 mV (seed 10, -0.861 mV before trim). The spread before trim was
-0.92 mV (sample standard deviation of 20 seeds). Seeds 11, 13, 16, 18 and
-20 kept mid-scale.
-The extraction of every block lists the devices in another order than the
-record before it (commit 58f7bd3, only the core extracted, worst 0.29 mV,
-spread 0.93 mV), so the same seeds draw other values.
+-0.290 mV (seed 6, 0.355 mV before trim). The spread before trim was
+1.13 mV (sample standard deviation of 20 seeds). Seeds 3, 7, 9, 15, 16 and
+19 kept mid-scale. The compact core and the one-unit mirrors list the
+devices in another order than the record before them (commit e9530ab, worst
+-0.295 mV, spread 0.92 mV), so the same seeds draw other values.
 
 Calibration through the model
 -----------------------------
@@ -127,7 +126,8 @@ CORNER=...`` places -14 and +14 mV in series with S_cp, in a netlist of the
 macro that the target types out from spice/sibling_ota.spice, and runs the
 whole macro's start-up with every block extracted, no mismatch. The offset
 left is the placed offset plus the one measured after calibration. At commit
-ccd4328 on 2026-12-26, each run 2 to 4 min on one thread:
+7b9af93 on 2026-12-26, on the compact core with its mirrors at one unit, one
+thread a run:
 
 .. list-table::
    :header-rows: 1
@@ -139,39 +139,39 @@ ccd4328 on 2026-12-26, each run 2 to 4 min on one thread:
    * - tt
      - -14 mV
      - 56
-     - +0.023 mV
+     - +0.159 mV
    * - tt
      - +14 mV
      - 7
-     - -0.151 mV
+     - -0.296 mV
    * - ss
      - -14 mV
-     - 57
-     - -0.187 mV
+     - 58
+     - +0.105 mV
    * - ss
      - +14 mV
      - 6
-     - +0.021 mV
+     - +0.255 mV
    * - ff
      - -14 mV
-     - 54
-     - -0.085 mV
+     - 53
+     - -0.226 mV
    * - ff
      - +14 mV
-     - 9
-     - -0.014 mV
+     - 10
+     - +0.121 mV
 
-Every case was left within 0.19 mV, under half a step at each corner (0.27
-to 0.31 mV by the model's fits). The runs with only the core extracted, at
-commits 6e3ec3f (tt) and 58f7bd3 (ss, ff), kept the same codes and left the
-same offsets to the printed digit.
+Every case was left within 0.30 mV, about half a step at each corner (0.27
+to 0.32 mV by the model's fits), against the 0.6 mV limit. The runs before
+the core was redrawn (commit ccd4328) kept another code, one away, at three
+of the six cases and left at most 0.19 mV.
 
 Before the bias filter's resistor went from 50 to 5 kOhm, the same -14 mV
 case at tt, run by hand in the same way, kept a code that left -0.55 mV.
 
 The rounding cases of CI place the offset at 0.3 and 0.7 steps above code 31
 through the same loop, each case in a process of its own. In the CI run of
-commit 37ad5d5 they kept:
+commit eee0ecb, on the compact core, they kept:
 
 .. list-table::
    :header-rows: 1
@@ -181,23 +181,23 @@ commit 37ad5d5 they kept:
      - kept at k + 0.3
      - kept at k + 0.7
    * - tt
-     - 0.576 mV
-     - 31 (-0.173 mV left)
-     - 32 (+0.173 mV left)
+     - 0.581 mV
+     - 31 (-0.174 mV left)
+     - 32 (+0.174 mV left)
    * - ss
-     - 0.546 mV
-     - 31 (-0.164 mV left)
-     - 32 (+0.164 mV left)
+     - 0.536 mV
+     - 31 (-0.161 mV left)
+     - 32 (+0.161 mV left)
    * - ff
-     - 0.622 mV
-     - 31 (-0.186 mV left)
-     - 32 (+0.187 mV left)
+     - 0.644 mV
+     - 31 (-0.193 mV left)
+     - 32 (+0.193 mV left)
 
 Model against the transistors
 -----------------------------
 
-The model bench in the CI run of commit 37ad5d5, fitted from the extracted
-core at each corner:
+The model bench in the CI run of commit eee0ecb, fitted from the extracted
+compact core at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -211,29 +211,33 @@ core at each corner:
      - model SFDR
      - CPU time, transistors over model
    * - tt
-     - 21.19 MHz
-     - 20.98 MHz
-     - -76.11 dBc
-     - -76.18 dBc
-     - 0.07 dB
-     - 76.1 dB
-     - 7.7
+     - 23.53 MHz
+     - 23.07 MHz
+     - -75.76 dBc
+     - -75.98 dBc
+     - 0.22 dB
+     - 75.8 dB
+     - 4.8
    * - ss
-     - 20.68 MHz
-     - 20.52 MHz
-     - -75.41 dBc
-     - -75.52 dBc
-     - 0.11 dB
-     - 75.5 dB
-     - 8.3
+     - 23.62 MHz
+     - 23.18 MHz
+     - -75.00 dBc
+     - -75.26 dBc
+     - 0.26 dB
+     - 75.1 dB
+     - 4.9
    * - ff
-     - 21.23 MHz
-     - 21.00 MHz
-     - -76.69 dBc
-     - -76.68 dBc
-     - 0.00 dB
-     - 76.7 dB
-     - 7.4
+     - 23.12 MHz
+     - 22.62 MHz
+     - -76.39 dBc
+     - -76.53 dBc
+     - 0.13 dB
+     - 76.4 dB
+     - 3.8
+
+The run of commit 37ad5d5, before the core was redrawn, agreed within
+0.11 dB, with the transistors 7 to 8 times slower than the model, against
+3.8 to 4.9 times in this run.
 
 Before the bias filter's resistor went from 50 to 5 kOhm, the model read
 about 3 dB less distortion than the core (2.83 to 3.53 dB over the corners,
@@ -241,9 +245,9 @@ about 3 dB less distortion than the core (2.83 to 3.53 dB over the corners,
 common mode, set by hand, had matched it. The extra second harmonic was the
 output's kick on nbias (Design failures), which the model does not carry;
 with the faster bias filter the core lost it, and the model, with its fitted
-slope, agrees within 0.11 dB. The model bench keeps the kit's switches, divider, latch and bias
-mirror around the model, which is why it runs only about eight times faster
-than the transistors.
+slope, agrees within 0.26 dB. The model bench keeps the kit's switches,
+divider, latch and bias mirror around the model, which is why it runs only
+a few times faster than the transistors.
 
 Crossings
 ---------

@@ -144,10 +144,10 @@ nearest code or, within 0.04 step of a tie, the one beside it and left at
 most 0.325 mV; the sampling latch's offset with kickback over 20 mismatch
 seeds on its extraction (commit a3a4bda), sigma 1.48 mV against a budget of
 2 mV; and the block benches at five crossings of the specification's ranges
-(commit 084df01), where every row was met. The calibration on transistors
-with -14 and +14 mV placed at the input at each corner (commit ccd4328,
-before the core was redrawn) left at most 0.19 mV, and 20 mismatch seeds of
-the whole macro at tt (the same commit), worst -0.295 mV.
+(commit 084df01), where every row was met; the calibration on transistors
+with -14 and +14 mV placed at the input at each corner (commit 7b9af93),
+which left at most 0.30 mV; and 20 mismatch seeds of the whole macro at tt
+(commit 7b9af93), worst -0.290 mV.
 
 The drawn blocks, each DRC clean in the kit's deck and LVS matched by netgen,
 and the row that each meets on its extraction alone (worst over tt, ss and ff,
