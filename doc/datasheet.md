@@ -230,7 +230,7 @@ fixed code (macro bench, extracted blocks):
 
 ![calibration](datasheet_calibration.png)
 
-Input offset before and after trim over mismatch seeds at tt (make cal-mc at e9530ab on 2026-12-26, 20 seeds):
+Input offset before and after trim over mismatch seeds at tt (make cal-mc at 7b9af93 on 2026-12-26, 20 seeds):
 
 ![offset before and after trim](datasheet_offset.png)
 
@@ -327,6 +327,10 @@ at least 50.
 
 The drawn analog area of the macro, each block counted once per instance,
 is 45657 um2, without the calibration logic.
+
+The pictures below are drawn by `make layout-png` from the GDS that the
+layout scripts of commit eee0ecb write: the core (242.1 by 110.35 um, stage 1
+west, the trim DAC in the middle, stage 2 east), then the leaves.
 
 ![drawn core](ota_core.png)
 
