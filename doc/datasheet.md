@@ -310,7 +310,7 @@ mismatch seeds for the divider):
 | block | instances | area (um2) | own row | limit | worst | verdict |
 | --- | --- | --- | --- | --- | --- | --- |
 | ota_core | 1 | 26716 | open-loop DC gain of the extracted core, loaded as in the macro | >= 70 dB | 76.41 | PASS |
-| bias_mirror | 1 | 6711 | smaller VSD of a replica trim DAC unit source and its cascode, biased from pbias and pcas, drain at the first stage's mirror node | >= 0.25 V | 0.3149 | PASS |
+| bias_mirror | 1 | 6711 | smaller VSD of the trim DAC's unit 0 source and its cascode, biased from the drawn mirror's pbias and pcas, steered into x of stage 1 with code 1 | >= 0.25 V | 0.3149 | PASS |
 | feedback_network | 1 | 1764 | error of the tap's share of out minus vcm against one half, out at 2.4 V and vcm at 1.6 V | >= -0.2 and <= 0.2 % | -0.08116 | PASS |
 | input_switch | 4 | 166 | largest on-resistance over a signal of 1.2 to 2.0 V, on at avdd and onb at vss | <= 1000 Ohm | 536.7 | PASS |
 | sampling_latch | 1 | 5183 | offset with kickback at the operating point, out near vcm, on the extracted latch | >= -0.5 and <= 0.5 mV | 0.128 | PASS |
