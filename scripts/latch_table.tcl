@@ -5,16 +5,6 @@
 
 source [file join [file dirname [info script]] netlist_of.tcl]
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc main {run} {
     # the run without mismatch is left out
     set folders [lsort -dictionary [glob -nocomplain -type d [file join $run spec latch *_sample_*]]]
@@ -22,8 +12,8 @@ proc main {run} {
         error "[llength $folders] mismatch samples of the latch bench under $run, not a set"
     }
     set first [lindex $folders 0]
-    puts "netlist: [netlist_of::describe [read_text [file join $first cells.spice]] \
-        [read_text [file join $first run.sp]]]"
+    puts "netlist: [netlist_of::describe [netlist_of::read_text [file join $first cells.spice]] \
+        [netlist_of::read_text [file join $first run.sp]]]"
     puts [format "%-16s %10s" run offset_mv]
 
     set offsets {}
@@ -31,7 +21,7 @@ proc main {run} {
     foreach folder $folders {
         set name [file tail $folder]
         set value ""
-        foreach line [split [read_text [file join $folder run.log]] \n] {
+        foreach line [split [netlist_of::read_text [file join $folder run.log]] \n] {
             regexp {^offset_mv = (\S+)$} $line -> value
         }
         if {![string is double -strict $value]} {

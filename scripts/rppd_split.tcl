@@ -9,18 +9,10 @@
 # body node, and the .spice lists the devices in the extracted netlist's order
 # under Magic's node names.
 
+source [file join [file dirname [info script]] netlist_of.tcl]
+
 namespace eval rppd_split {
     variable models {rppd}
-}
-
-proc rppd_split::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 # device lines as lists of tokens, continuation lines joined
@@ -284,7 +276,7 @@ proc rppd_split::main {arguments} {
         error "usage: rppd_split.tcl EXTRACTED.spice FLAT.ext FLAT.spice OUT.spice"
     }
     lassign $arguments extracted ext magic out
-    set result [rewrite [read_text $extracted] [read_text $ext] [read_text $magic]]
+    set result [rewrite [netlist_of::read_text $extracted] [netlist_of::read_text $ext] [netlist_of::read_text $magic]]
     set channel [open $out w]
     puts $channel "* [file tail $extracted] with the capacitance of each rppd body split onto its"
     puts $channel "* two ends, written by scripts/rppd_split.tcl"

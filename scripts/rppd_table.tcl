@@ -3,20 +3,12 @@
 # the loop and THD figures of make rppd-split, plain beside split, from the
 # runs under FOLDER/run and the split's summary in FOLDER/split.log
 
-proc read_text {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join [file dirname [info script]] netlist_of.tcl]
 
 # the figures printed as "name = number" in a log
 proc figures {path} {
     set found [dict create]
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [netlist_of::read_text $path] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
             if {![string is double -strict $value]} {
                 error "$path: $name = $value is not a number"
@@ -52,7 +44,7 @@ proc main {folder} {
         }
     }
 
-    set moved [string trim [read_text [file join $folder split.log]]]
+    set moved [string trim [netlist_of::read_text [file join $folder split.log]]]
     if {$moved eq ""} {
         error "[file join $folder split.log] is empty"
     }

@@ -6,7 +6,7 @@ set cases [file join $here cases rppd_split]
 source [file join [file dirname $here] scripts rppd_split.tcl]
 
 proc case_text {name} {
-    rppd_split::read_text [file join $::cases $name]
+    netlist_of::read_text [file join $::cases $name]
 }
 
 # the case with each pair of old and new text replaced, as the three texts
@@ -106,7 +106,7 @@ test split-14 {the script writes the rewritten netlist under a title} -body {
         rppd_split_[pid].spice]
     exec [info nameofexecutable] [file join [file dirname $here] scripts rppd_split.tcl] \
         [file join $cases extracted.spice] [file join $cases flat.ext] [file join $cases flat.spice] $out
-    set text [rppd_split::read_text $out]
+    set text [netlist_of::read_text $out]
     file delete $out
     set title "* extracted.spice with the capacitance of each rppd body split onto its\n"
     append title "* two ends, written by scripts/rppd_split.tcl\n"
