@@ -600,3 +600,10 @@ in a shell without the kit's environment.
      - loop and openloop benches in CI at every corner: 67.40 degrees at
        ff and 24.3 MHz at ss on the compact core (commit 6466f88, loop and
        openloop at ff and ss).
+   * - 46
+     - The datasheet gave no source impedance for vcm, which carries the
+       feedback network's current, and no order of rst_n against avdd and
+       ibias.
+     - serious
+     - Stated in the datasheet's ports table and start-up paragraph.
+     - No bench (a condition of use).

@@ -3,7 +3,9 @@
 sibling-ota is a self-calibrating two-stage op-amp hard macro on IHP SG13G2.
 It drives a 10-bit SAR ADC from a sensor readout column as a non-inverting
 gain-of-two stage, and swings 1.6 Vpp (0.8 to 2.4 V) around a 1.6 V
-common-mode reference. At power-up it trims its own input offset: the inputs
+common-mode reference (vcm). vcm carries the feedback network's current and
+must be driven from a low impedance. At power-up, on the release of rst_n once
+avdd, dvdd and ibias are up, it trims its own input offset: the inputs
 are tied to vcm, a sampling latch reads the sign of the output, and a
 successive-approximation search in 1.2 V logic sets a 6-bit current DAC at the
 first-stage mirror nodes. A pd pin powers the macro down: the logic stops any

@@ -26,11 +26,11 @@ routed block as the kit's transistors.
 | vss | supply | 0 V | ground and substrate |
 | dvdd | supply | 1.08 to 1.32 V | logic supply |
 | vin | input | avdd | column input, through the column's 10 kOhm source |
-| vcm | input | avdd | 1.6 V common-mode reference |
+| vcm | input | avdd | 1.6 V common-mode reference. It carries the feedback network's current, (out - vcm)/40 kOhm, so it must be driven from a low impedance (the benches use 100 Ohm). A source resistance R lowers the gain by a fraction of about R/40 kOhm. |
 | ibias | input | avdd | 10 uA bias current, sunk by the macro from avdd |
 | out | output | avdd | gain-of-two output, 2 pF load |
 | clk | input | dvdd | 10 MHz calibration clock |
-| rst_n | input | dvdd | reset, active low; its release starts the calibration |
+| rst_n | input | dvdd | reset, active low; its release starts the calibration and must come only once avdd, dvdd and ibias are up |
 | pd | input | dvdd | power-down, active high; may move at any time |
 | done | output | dvdd | high once the trim code is fixed |
 | code0 to code5 | output | dvdd | kept trim code, mid-scale 32 |
@@ -55,7 +55,10 @@ passives) and ff (3.6 V, 1.32 V, 85 C, bcs passives).
 **Start-up.** The release of rst_n starts the calibration: the inputs are
 tied to vcm, and a search of six decisions, ten clock cycles each, fixes the
 trim code within 64 cycles of the 10 MHz clock. done then rises, the code
-stays on code0 to code5, and the column is switched in.
+stays on code0 to code5, and the column is switched in. rst_n must be
+released only once avdd, dvdd and ibias are up (the calibration benches
+release it 1 us after them). A release before avdd and ibias are up ends the
+search on a wrong code, which is kept until the next reset.
 
 **Power-down.** pd passes a two-flop synchroniser in the logic. A search in
 progress stops there: the code returns to mid-scale and the search is owed.
